@@ -5,8 +5,8 @@ export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bias ota cmfb sampler
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-# Configurations; a limits file is included by one, not run alone
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# Configurations; a limits file is included by one, not run alone, and the crossings run outside CI
+CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 
 CORNER ?= tt
 GAIN ?= 8
