@@ -3,6 +3,8 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 CELLS := bias ota cmfb sampler
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 # Configurations; a limits file is included by one, not run alone
@@ -13,7 +15,7 @@ GAIN ?= 8
 
 .PHONY: all netlist logic bench loop test layout model-check sweep-thd clean
 
-all: netlist logic build/bench/pga_open.spice
+all: netlist logic layout build/bench/pga_open.spice
 
 # Leaf cells from xschem
 netlist: $(NETLISTS)
@@ -54,7 +56,17 @@ test: all
 	  signoff run $$config || exit 1; \
 	done
 
-layout model-check sweep-thd:
+# Drawn cells: Magic on the kit's generators, then EXTBlock over the poly resistors
+layout: build/gds/bias.gds
+
+build/gds/%.gds: layout/%.tcl layout/extblock.py build/netlist/%.spice
+	@mkdir -p build/gds
+	rm -f build/gds/$*_magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >build/gds/$*_magic.log 2>&1
+	@test -s build/gds/$*_magic.gds || { tail -20 build/gds/$*_magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/gds/$*_magic.gds $@
+
+model-check sweep-thd:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -352,6 +352,24 @@ foreach net $trunks {
         [expr {$trunk + $wire_half}] [expr {[dict get $trunk_high $net] + $wire_half + 0.4}]
 }
 
+# Lay C1 over the rows, its plates reaching the vss and vcmi trunks to the right
+set cap_x $ring_left
+set cap_y 6.0
+box [grid $cap_x]um [grid $cap_y]um [grid $cap_x]um [grid $cap_y]um
+magic::gencell sg13g2::cap_cmim C1 w [size C1 w] l [size C1 l] wmax 70 lmax 70
+select cell C1
+lassign [box values] x1 y1 x2 y2
+set middle [expr {($y1 + $y2) / 2}]
+set vss_x [dict get $trunk_x vss]
+rect metal5 [expr {$x2 - 1.0}] [expr {$middle - 1.0}] [expr {$vss_x + 0.5}] [expr {$middle + 1.0}]
+via via4 $vss_x $middle
+set vcmi_x [dict get $trunk_x vcmi]
+set tab [expr {$middle + 4.0}]
+rect metal6 [expr {$x2 - 2.0}] [expr {$tab - 1.0}] [expr {$vcmi_x + 1.0}] [expr {$tab + 1.0}]
+via metal5 $vcmi_x $tab 0.8
+via via5 $vcmi_x $tab 0.5
+via via4 $vcmi_x $tab
+
 # Label the ports and the nets that benches probe, on the trunks
 set index 1
 foreach net {vdd vss vbp vbn vbr vbc vcmi n13 pg kick nrb n12} {
