@@ -129,13 +129,17 @@ set y 0.0
 set track_y [dict create]
 set trunk_x [dict create]
 set net_left [dict create]
+set net_right [dict create]
 set own_gate [dict create]
 
-# Remember the leftmost point of each net's track
+# Remember how far each net's tracks must reach
 proc reach {net x} {
-    global net_left
+    global net_left net_right
     if {![dict exists $net_left $net] || $x < [dict get $net_left $net]} {
         dict set net_left $net $x
+    }
+    if {![dict exists $net_right $net] || $x > [dict get $net_right $net]} {
+        dict set net_right $net $x
     }
 }
 
@@ -335,8 +339,9 @@ dict for {channel tracks} $track_y {
         }
         set trunk [dict get $trunk_x $net]
         set start [expr {min([dict get $net_left $net], $trunk)}]
+        set end [expr {max([dict get $net_right $net], $trunk)}]
         rect metal3 [expr {$start - $wire_half}] [expr {$track - $wire_half}] \
-            [expr {$trunk + $wire_half}] [expr {$track + $wire_half}]
+            [expr {$end + $wire_half}] [expr {$track + $wire_half}]
         via via3 $trunk $track
         if {![dict exists $trunk_low $net] || $track < [dict get $trunk_low $net]} {
             dict set trunk_low $net $track

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import sys
 
 import klayout.db as db
@@ -19,6 +20,8 @@ def parse_arguments():
     parser.add_argument("gds")
     parser.add_argument("--limit", type=float, default=20.0, help="um (default 20)")
     parser.add_argument("--cell", help="top cell (default: the only top cell)")
+    parser.add_argument("--netlist", help="the layout's extracted netlist, whose NMOS are counted "
+                        "against the N+ areas found")
     return parser.parse_args()
 
 
@@ -79,6 +82,18 @@ def main():
           f"{ties.count()} substrate ties")
     if not areas:
         fail("no N+ area outside NWell, so nothing was measured")
+
+    # Check the layout against its extracted netlist
+    if arguments.netlist:
+        try:
+            with open(arguments.netlist) as netlist:
+                nmos = sum(1 for line in netlist if re.search(r"\bsg13_lv_nmos\b", line)
+                           and line[:1].lower() == "x")
+        except OSError as error:
+            fail(f"cannot read {arguments.netlist}: {error}")
+        print(f"nmos = {nmos}")
+        if nmos == 0:
+            fail(f"{arguments.netlist} has no NMOS, so it is not this layout's netlist")
     if ties.is_empty():
         print("worst_um = 1e6")
         print(f"beyond = {len(areas)}")
