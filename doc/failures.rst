@@ -65,3 +65,27 @@ Operating points lost at -40 C
    fail again. Every node now has 1 Tohm to ground (rshunt) and Newton gets 1,000 iterations, and the
    mirror's copy takes its gate from the mirror's own node through a Tian probe, so its operating point
    does not move.
+
+Start-up row that could not fail (D3)
+   The start-up bench ramped the supply, and the ramp alone starts the beta multiplier, so it read
+   0 us with the start-up device disabled. The bench now also runs a copy of the bias from the dead
+   state (supply on, n13 at vss and pg at vdd by .ic), holds the final supply current to 60 to
+   130 uA and reads the leg from its kick node. With M22's gate on vss the dead copy stays at
+   0.11 nA at ss_cold and takes 18.2 us at ff, while leakage alone starts it in 3.2 us at tt,
+   1.2 us at ss and 0.16 us at ff_hot.
+
+MIM capacitor clipped to 30 um
+   Magic's cap_cmim generator clips w and l to its own 30 um default, so C1 came out 30 by 30 um
+   against 40 by 40 um in the schematic. The layout passes wmax and lmax of 70 um (MIM.g allows
+   5625 um2).
+
+Narrow gate contact too close to its contacts
+   For M20 (0.15 by 20 um) the generator's gate contact runs the whole gate and its Metal1 came
+   0.12 um from the dog-bone source and drain contacts (M1.b). The gate is now contacted at its
+   middle by the layout script. The first try left 0.1 um of poly between the new contact and the
+   gate (Gat.b).
+
+Small metal at via stacks
+   The ring ties' via stacks and the trunks of nets with one track were under the minimum area
+   (M2.d, M4.d). The stacks now get a 0.5 um Metal2 pad and every trunk runs 0.4 um past its
+   last via.
