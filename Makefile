@@ -66,6 +66,10 @@ build/gds/%.gds: layout/%.tcl layout/extblock.py build/netlist/%.spice
 	@test -s build/gds/$*_magic.gds || { tail -20 build/gds/$*_magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/gds/$*_magic.gds $@
 
+# Picture of the bias layout for the documents, committed beside this rule
+doc/bias_layout.png: build/gds/bias.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@ $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
 model-check sweep-thd:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
