@@ -79,7 +79,8 @@ units microns
 # Place the devices
 # Row order is bottom to top. Each device lists its fingers and the nets on its stripes from the
 # left (drain, source alternate) and its gate. Stripes of a multi-finger device alternate, so
-# an even finger count puts the drain on both ends.
+# an even finger count puts the drain on both ends. M13 sits in the middle of its four M15, and
+# each mirror's devices stand side by side in one orientation.
 set rows {
     n2 {
         M12  nmos 1 {n12 vss} n12
