@@ -83,7 +83,9 @@ foreach copy d r
     let t_copy = 1000
   end
 
-  * final current window: the five corners read 74 to 106 uA on the schematic
+  * final current window
+  * The five corners read 74 to 106 uA on the schematic, so 60 to 130 uA leaves about 20% for the
+  * extracted cell. A dead bias reads nA, a leg left on 366 uA, half of RB 236 uA (all at tt).
   let ibias_ua = ifinal * 1e6
   if ibias_ua < 60
     let t_copy = 1000
