@@ -42,8 +42,13 @@ if {![file exists $netlist]} {
 }
 set sizes [read_sizes $netlist]
 
+# Size a dummy as the device that it flanks
+set dummies {DL M13 DR M13}
 proc size {device key} {
-    global sizes
+    global sizes dummies
+    if {[dict exists $dummies $device]} {
+        set device [dict get $dummies $device]
+    }
     if {![dict exists $sizes $device $key]} {
         error "layout: no $key for $device in the netlist"
     }
@@ -79,8 +84,9 @@ units microns
 # Place the devices
 # Row order is bottom to top. Each device lists its fingers and the nets on its stripes from the
 # left (drain, source alternate) and its gate. Stripes of a multi-finger device alternate, so
-# an even finger count puts the drain on both ends. M13 sits in the middle of its four M15, and
-# each mirror's devices stand side by side in one orientation.
+# an even finger count puts the drain on both ends. M13 sits in the middle of its four M15,
+# between shorted dummies (DL, DR), and each mirror's devices stand side by side in one
+# orientation.
 set rows {
     n2 {
         M12  nmos 1 {n12 vss} n12
@@ -93,11 +99,13 @@ set rows {
         M22  nmos 1 {pg vss} kick
     }
     n1 {
+        DL   nmos 1 {vss vss} vss
         M15a nmos 1 {pg nrb} n13
         M15b nmos 1 {pg nrb} n13
         M13  nmos 1 {n13 vss} n13
         M15c nmos 1 {pg nrb} n13
         M15d nmos 1 {pg nrb} n13
+        DR   nmos 1 {vss vss} vss
     }
     p {
         M31  pmos 1 {vbp vdd} vbp
@@ -117,7 +125,7 @@ set channels {
     n2_sd   {vss n12 vbr vbp vbc vbn vcmi kick pg}
     n2_gate {n12 vbr n13 vbn vcmi kick}
     n1_sd   {vss n13 pg nrb}
-    n1_gate {n13}
+    n1_gate {n13 vss}
     p_sd    {vdd vbp vbn n13 pg vbr vcmi vbc kick}
     p_gate  {vss vbp pg vbc}
 }
