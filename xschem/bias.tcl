@@ -34,15 +34,18 @@ schematic::nmos M22 1150 -100 {pg kick vss vss} 0.5u 2u -note "long, so no leaka
 # Place the reference outputs
 schematic::text 0 400 "reference outputs" 0.3
 schematic::nmos M30 0 600 {vbp n13 vss vss} 2.5u 1u -note "half of M13, same density"
-schematic::pmos M31 0 450 {vbp vbp vdd vdd} 4u 0.5u -note "half of M9, same density"
-schematic::nmos M32 250 600 {vbc n13 vss vss} 2.5u 1u
-schematic::pmos M33 250 450 {vbc vbc vdd vdd} 4u 0.5u -note "own leg, kicked by the CMFB"
-schematic::pmos M34 500 450 {vbn pg vdd vdd} 4u 0.5u
-schematic::nmos M35 500 600 {vbn vbn vss vss} 0.42u 1u \
-    -note "W13/6 for cascode gate VGS + 1.45 Veff"
+schematic::pmos M31 0 450 {vbp vbp vdd vdd} 8u 0.5u \
+    -note "half of M9's density, so the OTA's tail keeps its headroom at 1.08 V"
+schematic::pmos M33a 250 450 {vbc vbp vdd vdd} 16u 0.5u -fingers 2 -note "M6a over eight"
+schematic::pmos M33b 400 450 {vbc vbc vdd vdd} 8u 0.5u -note "M6b over eight"
+schematic::nmos M32 250 600 {vbc n12 vss vss} 10u 1u \
+    -note "M7 over eight at VGS7, so M6b at vbc supplies what M7 draws"
+schematic::pmos M34 500 450 {vbn pg vdd vdd} 8u 0.5u -note "one ID13"
+schematic::nmos M35 500 600 {vbn vbn vss vss} 10u 2u \
+    -note "long, and the low density keeps M3 and M4 saturated under o1"
 schematic::pmos M36a 750 450 {vcmi pg vdd vdd} 8u 0.5u -note "twice ID13 keeps vcmi near 3 kohm"
 schematic::pmos M36b 900 450 {vcmi pg vdd vdd} 8u 0.5u
-schematic::nmos M37 750 600 {vcmi vcmi vss vss} 24u 2u -note "long and wide, VGS about 0.3 V"
+schematic::nmos M37 750 600 {vcmi vcmi vss vss} 14u 2u -note "VGS about 0.33 V, centres stage 1's headroom"
 schematic::mim C1 900 650 {vcmi vss} 40e-6 40e-6 -note "decouples vcmi against sampler kicks"
 
 # Place the nulling bias stack
