@@ -38,14 +38,15 @@ schematic::pmos M31 0 450 {vbp vbp vdd vdd} 8u 0.5u \
     -note "half of M9's density, so the OTA's tail keeps its headroom at 1.08 V"
 schematic::pmos M33a 250 450 {vbc vbp vdd vdd} 16u 0.5u -fingers 2 -note "M6a over eight"
 schematic::pmos M33b 400 450 {vbc vbc vdd vdd} 8u 0.5u -note "M6b over eight"
-schematic::nmos M32 250 600 {vbc n12 vss vss} 10u 1u \
+schematic::nmos M32 250 600 {vbc n12 vss vss} 20u 1u \
     -note "M7 over eight at VGS7, so M6b at vbc supplies what M7 draws"
 schematic::pmos M34 500 450 {vbn pg vdd vdd} 8u 0.5u -note "one ID13"
-schematic::nmos M35 500 600 {vbn vbn vss vss} 10u 2u \
+schematic::nmos M35 500 600 {vbn vbn vss vss} 20u 2u \
     -note "long, and the low density keeps M3 and M4 saturated under o1"
 schematic::pmos M36a 750 450 {vcmi pg vdd vdd} 8u 0.5u -note "twice ID13 keeps vcmi near 3 kohm"
 schematic::pmos M36b 900 450 {vcmi pg vdd vdd} 8u 0.5u
-schematic::nmos M37 750 600 {vcmi vcmi vss vss} 14u 2u -note "VGS about 0.33 V, centres stage 1's headroom"
+schematic::nmos M37 750 600 {vcmi vcmi vss vss} 9u 2u \
+    -note "VGS about 0.4 V, centres stage 1's headroom between its tail and M1"
 schematic::mim C1 900 650 {vcmi vss} 40e-6 40e-6 -note "decouples vcmi against sampler kicks"
 
 # Place the nulling bias stack
@@ -53,7 +54,8 @@ schematic::text 1100 400 "nulling bias stack" 0.3
 schematic::pmos M11 1100 450 {vbr pg vdd vdd} 8u 0.5u
 schematic::nmos M18 1100 600 {vbr vbr n12 vss} 2.5u 1u \
     -note "half of M13, twice its density, sets Veff16"
-schematic::nmos M12 1100 750 {n12 n12 vss vss} 5u 1u -note "M7 density, so n12 = VGS7"
+schematic::nmos M12 1100 750 {n12 n12 vss vss} 10u 1u \
+    -note "M7 density, half of M13's, so n12 = VGS7"
 
 # Write the sheet and its symbol
 schematic::write [file join $directory bias.sch]
