@@ -39,7 +39,7 @@ xdut vdd 0 inp inn outp outn vcm p1 p1e p2 p2e g1 g0 rst_n pga
 .tran 0.5n 7u 0 2n
 
 .control
-save v(outp) v(outn) v(inp) v(inn) i(vdd) v(vdd) v(ngain)
+save v(outp) v(outn) v(inp) v(inn) v(vcm) i(vdd) v(vdd) v(ngain)
 run
 let vod = v(outp) - v(outn)
 let vid_in = v(inp) - v(inn)
@@ -57,6 +57,10 @@ meas tran vocm_pos find v(outp) at=6.484u
 meas tran vocn_pos find v(outn) at=6.484u
 let vocm_mv = (vocm_pos + vocn_pos) / 2 * 1000
 
+* output CM's distance from vcm at the end of p2, as a magnitude
+meas tran vcm_end find v(vcm) at=6.484u
+let vocm_err_mv = abs(vocm_mv - vcm_end * 1000)
+
 * supply power over the last two periods
 meas tran idd_avg avg i(vdd) from=6u to=7u
 meas tran vdd_avg avg v(vdd) from=6u to=7u
@@ -67,6 +71,7 @@ echo "slope = $&slope"
 echo "gain_err_pct = $&gain_err_pct"
 echo "offset_mv = $&offset_mv"
 echo "vocm_mv = $&vocm_mv"
+echo "vocm_err_mv = $&vocm_err_mv"
 echo "power_mw = $&power_mw"
 .endc
 .end
