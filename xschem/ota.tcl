@@ -72,17 +72,6 @@ foreach {side o1 out x} {p o1n outp 1100 n o1p outn 1500} {
         -note [p_side $side "1.5 pF"]
 }
 
-# Place the wire loads
-schematic::text 0 400 "wire load estimate" 0.3
-set i 0
-foreach {net value} {
-    tail 5f dn 3f dp 3f o1n 5f o1p 5f cmsense 3f
-    cmz 3f ccp 3f ccn 3f outp 10f outn 10f inp 5f inn 5f
-} {
-    schematic::wire_load Cw[expr {$i + 1}] [expr {100 * $i}] 500 $net $value
-    incr i
-}
-
 # Write the sheet and its symbol
 schematic::write [file join $directory ota.sch]
 schematic::write_symbol [file join $directory ota.sym]
