@@ -57,14 +57,20 @@ test: all
 	done
 
 # Drawn cells: Magic on the kit's generators, then EXTBlock over the poly resistors
-layout: build/gds/bias.gds
+layout: build/gds/bias.gds build/gds/ota.gds
 
-build/gds/%.gds: layout/%.tcl layout/extblock.py build/netlist/%.spice
+build/gds/%_magic.gds: layout/%.tcl build/netlist/%.spice
 	@mkdir -p build/gds
-	rm -f build/gds/$*_magic.gds
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >build/gds/$*_magic.log 2>&1
-	@test -s build/gds/$*_magic.gds || { tail -20 build/gds/$*_magic.log; exit 1; }
-	$(PYTHON_EXE) layout/extblock.py build/gds/$*_magic.gds $@
+	@test -s $@ || { tail -20 build/gds/$*_magic.log; exit 1; }
+
+build/gds/bias.gds: build/gds/bias_magic.gds layout/extblock.py
+	$(PYTHON_EXE) layout/extblock.py $< $@
+
+# The OTA has no poly resistor, so Magic's GDS is used as written
+build/gds/ota.gds: build/gds/ota_magic.gds
+	cp $< $@
 
 # Picture of the bias layout for the documents, committed beside this rule
 doc/bias_layout.png: build/gds/bias.gds layout/picture.py
