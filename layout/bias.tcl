@@ -92,7 +92,7 @@ set rows {
         M12  nmos 1 {n12 vss} n12
         M18  nmos 1 {vbr n12} vbr
         M30  nmos 1 {vbp vss} n13
-        M32  nmos 1 {vbc vss} n13
+        M32  nmos 1 {vbc vss} n12
         M35  nmos 1 {vbn vss} vbn
         M37  nmos 4 {vcmi vss} vcmi
         M21  nmos 1 {kick vss} n13
@@ -110,12 +110,13 @@ set rows {
     p {
         M31  pmos 1 {vbp vdd} vbp
         M34  pmos 1 {vbn vdd} pg
-        M10  pmos 2 {n13 vdd} pg
-        M9   pmos 2 {pg vdd} pg
-        M11  pmos 2 {vbr vdd} pg
-        M36a pmos 2 {vcmi vdd} pg
-        M36b pmos 2 {vcmi vdd} pg
-        M33  pmos 1 {vbc vdd} vbc
+        M10  pmos 1 {n13 vdd} pg
+        M9   pmos 1 {pg vdd} pg
+        M11  pmos 1 {vbr vdd} pg
+        M36a pmos 1 {vcmi vdd} pg
+        M36b pmos 1 {vcmi vdd} pg
+        M33a pmos 2 {vbc vdd} vbp
+        M33b pmos 1 {vbc vdd} vbc
         M20  pmos 1 {kick vdd} vss
     }
 }
