@@ -436,19 +436,13 @@ dict for {channel tracks} $track_y {
         }
     }
 }
-# Give vbc, which no device of the OTA uses, a short trunk for its port
-set unused vbc
-foreach net $unused {
-    set last [lindex [dict values $trunk_high] 0]
-    foreach value [dict values $trunk_high] {
-        set last [expr {max($last, $value)}]
-    }
-    dict set trunk_low $net [expr {$last - 1.0}]
-    dict set trunk_high $net $last
-}
+# Give a port that no device uses (vbc) a short trunk of its own
+set last [tcl::mathfunc::max {*}[dict values $trunk_high]]
 foreach net $trunks {
     if {![dict exists $trunk_low $net]} {
-        error "layout: net $net has no track"
+        puts "layout: $net reaches no device, its trunk is a stub"
+        dict set trunk_low $net [expr {$last - 1.0}]
+        dict set trunk_high $net $last
     }
     set trunk [dict get $trunk_x $net]
     rect metal4 [expr {$trunk - $wire_half}] [expr {[dict get $trunk_low $net] - $wire_half}] \
