@@ -89,3 +89,16 @@ Small metal at via stacks
    The ring ties' via stacks and the trunks of nets with one track were under the minimum area
    (M2.d, M4.d). The stacks now get a 0.5 um Metal2 pad and every trunk runs 0.4 um past its
    last via.
+
+Bias layout behind its schematic
+   Once M33 was split into M33a and M33b and the reference legs widened, the bias layout script
+   stopped at "no w for M33". With the rows mended, 8 um PMOS of one finger (M31, M34, M33b) and of
+   two fingers (M9, M10, M11, M36a, M36b) came out of Magic's generator under one cell name, so both
+   were drawn into every instance: DRC found over 1,000 errors (Gat.c, Cnt.f, V1.b1 and more) and LVS
+   shorted vdd to vbp, vbn and vbc. Every 8 um PMOS of the bias now has one finger, as in the
+   schematic.
+
+Compensation capacitor taps on the wrong side
+   The first OTA layout offset each capacitor's taps away from the axis instead of towards it, so
+   Ccp's top plate was tapped from Ccn's and both bottom-plate tabs fell outside their plates. LVS
+   found ccp and ccn open. The taps now lie inside each plate's edge nearest the axis.
