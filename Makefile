@@ -72,8 +72,8 @@ build/gds/bias.gds: build/gds/bias_magic.gds layout/extblock.py
 build/gds/ota.gds: build/gds/ota_magic.gds
 	cp $< $@
 
-# Picture of the bias layout for the documents, committed beside this rule
-doc/bias_layout.png: build/gds/bias.gds layout/picture.py
+# Pictures of the layouts for the documents, committed beside this rule
+doc/bias_layout.png doc/ota_layout.png: doc/%_layout.png: build/gds/%.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@ $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 model-check sweep-thd:
