@@ -42,20 +42,21 @@ schematic::pmos M2c 150 -100 {o1p vss dp vdd} 32u 0.5u -fingers 4
 
 # Place the bleeds and loads
 schematic::text 0 -100 "bleeds and single-device loads" 0.3
-schematic::nmos Mb1 -350 -50 {dn cmz vss vss} 30u 1u -fingers 6 \
-    -note "takes most of ID1 at dn, the CM loop sets how much"
-schematic::nmos Mb2 350 -50 {dp cmz vss vss} 30u 1u -fingers 6
+schematic::nmos Mb1 -350 -50 {dn cmz vss vss} 9u 2u -fingers 3 \
+    -note "takes most of ID1 at dn, the CM loop sets how much; high Veff keeps its noise low"
+schematic::nmos Mb2 350 -50 {dp cmz vss vss} 9u 2u -fingers 3
 schematic::nmos M3 -150 150 {o1n vbn vss vss} 40u 2u -fingers 4 \
     -note "two units of M35, the only device under o1"
 schematic::nmos M4 150 150 {o1p vbn vss vss} 40u 2u -fingers 4
 
 # Place the stage-1 CM loop
 schematic::text 500 -450 "stage-1 CM loop" 0.3
-schematic::nmos Ms1 450 150 {cmsense o1n vss vss} 10u 1u -note "M12 density, holds o1 at VGS7"
-schematic::nmos Ms2 650 150 {cmsense o1p vss vss} 10u 1u
+schematic::nmos Ms1 450 150 {cmsense o1n vss vss} 10.8u 1u \
+    -note "M12 density, 8% wider for its larger VDS, holds o1 at VGS7"
+schematic::nmos Ms2 650 150 {cmsense o1p vss vss} 10.8u 1u
 schematic::pmos My 450 -350 {cmsense cmsense vdd vdd} 16u 0.5u -fingers 2
 schematic::pmos Mym 650 -350 {cmz cmgate vdd vdd} 16u 0.5u -fingers 2 -note "copies the sensed current"
-schematic::nmos Mz 850 150 {cmz cmz vss vss} 10u 1u -fingers 2 -note "a third of the bleeds"
+schematic::nmos Mz 850 150 {cmz cmz vss vss} 3u 2u -note "a third of the bleeds"
 
 # Place the output stage, one side at a time
 schematic::text 1100 -450 "output stage" 0.3
@@ -66,7 +67,7 @@ foreach {side o1 out x} {p o1n outp 1100 n o1p outn 1500} {
         -fingers 8 -note [p_side $side "CMFB part, eight times the vbc replica"]
     schematic::nmos M7$side $x 150 [list $out $o1 vss vss] 160u 1u -fingers 8 \
         -note [p_side $side "16 x M12, low density keeps 0.24 V of swing at 85 C"]
-    schematic::nmos M16$side [expr {$x + 200}] 0 [list cc$side vbr $o1 vss] 9u 1u \
+    schematic::nmos M16$side [expr {$x + 200}] 0 [list cc$side vbr $o1 vss] 9.5u 1u \
         -note [p_side $side "zero near 1.2 times the gain-1 crossover"]
     schematic::mim Cc$side [expr {$x + 300}] 150 [list $out cc$side] 31.6e-6 31.6e-6 \
         -note [p_side $side "1.5 pF"]
