@@ -65,3 +65,42 @@ Operating points lost at -40 C
    fail again. Every node now has 1 Tohm to ground (rshunt) and Newton gets 1,000 iterations, and the
    mirror's copy takes its gate from the mirror's own node through a Tian probe, so its operating point
    does not move.
+
+NMOS cascode in triode at hot corners (D1)
+   Stage 1's output sits at VGS7, 0.27 V at ff_hot, and the NMOS cascode M3c on M3 could not stay
+   saturated under it. The gain-1 block bench read -119 mV of VDS - VDSsat on M3c and 54 dB of DC gain
+   at ff_hot. With every device's VDSsat of 0.15 to 0.2 V in the kit's model, two stacked NMOS do
+   not fit under VGS7 at any hot corner, so the cascode was removed and each output now has one NMOS
+   under it.
+
+Single NMOS load with too little gain
+   The kit's lv NMOS has an Early voltage of only 2 to 4 V at 0.3 V of VDS, even at L = 8 um, so a
+   plain load under o1 left 57 dB of DC gain. Bleeds Mb1 and Mb2 now take most of the pair's current
+   at the cascode sources, where there is room, and the load M3 carries two units only. The DC gain
+   is 68 to 73 dB in ``ota_op``'s network.
+
+Bleeds on a fixed bias starved the load
+   The first bleeds took their gate from vbn, a fixed mirror, while the tail is a PMOS mirror that
+   loses current at low VSD. At ss_cold they took 69 of the pair's 79 uA, o1 fell 89 mV below VGS7
+   and the second stage shut off. The CM loop now drives the bleeds, and the load is the fixed part,
+   so the ratio of two mirrors no longer sets o1.
+
+Tail out of headroom at 1.08 V
+   With the input pair's well on vdd, the tail kept -13 mV of VDS - VDSsat at ff_hot and 26 mV at
+   ss_cold (the original circuit read 26 mV there too). The pair's well is now on its source, vbp
+   runs at half M9's density, and vcmi rose to about 0.4 V, which puts every stage-1 device 61 mV or
+   more from the edge at all five corners.
+
+Block operating point off by leakage
+   The first stage-1 sizing was read from a block deck that tied the summing nodes to vcmi through
+   1 Gohm, where leakage held them 80 mV high and hid 76 mV of M1's margin at tt. ``ota_op`` ties them
+   through a 1 GH inductor, which holds at DC whatever the leakage.
+
+Output CM below vcm (D6)
+   M6b at vcmfb = vbc did not supply what M7 draws, so the output CM sat 40 to 130 mV below vcm. vbc
+   now comes from a one-eighth replica of the second stage (M6a, M6b and M7 at VGS7), and ``func`` at
+   gain 8 reads the output CM 5 mV (ss) and 8 mV (ff_hot) below vcm.
+
+Nulling zero below the crossover
+   With M16 at 7.5 um, gm7 R16 reached 9.5 and the zero fell under the gain-1 crossover at ff_hot. The
+   return ratio then stayed above 1 up to 113 MHz, and zero over crossover read 0.44. M16 is 9.5 um.
