@@ -118,9 +118,10 @@ units microns
 
 # Place the devices
 # Row order is bottom to top. Each device lists the nets on its stripes from the left (drain,
-# source alternate) and its gate. Every row is centred on the cell's vertical axis and lists its
-# devices in mirror order, so the p and n halves of stage 2 mirror each other. The input pair is
-# common-centroid (M1a M2a M2b M1b) between dummies in its own well on tail.
+# source alternate) and its gate. Every row is centred on the cell's vertical axis, and the p and n
+# halves of stage 2 sit at mirror places in their rows. Each mirror's devices stand side by side in
+# one orientation. The input pair is common-centroid (M1a M2a M2b M1b) between dummies in its own
+# well on tail.
 set rows {
     n2 {
         M7p  nmos {outp vss} o1n
@@ -129,21 +130,21 @@ set rows {
         M7n  nmos {outn vss} o1p
     }
     n1 {
-        M3   nmos {o1n vss} vbn
         Ms1  nmos {cmsense vss} o1n
         Mb1  nmos {dn vss} cmz
         Mz   nmos {cmz vss} cmz
         Mb2  nmos {dp vss} cmz
-        Ms2  nmos {cmsense vss} o1p
+        M3   nmos {o1n vss} vbn
         M4   nmos {o1p vss} vbn
+        Ms2  nmos {cmsense vss} o1p
     }
     p1 {
         M6ap pmos {outp vdd} vbp
         M6bp pmos {outp vdd} vcmfb
         M1c  pmos {o1n dn} vss
         My   pmos {cmsense vdd} cmsense
-        M5   pmos {tail vdd} vbp
         Mym  pmos {cmz vdd} cmgate
+        M5   pmos {tail vdd} vbp
         M2c  pmos {o1p dp} vss
         M6bn pmos {outn vdd} vcmfb
         M6an pmos {outn vdd} vbp
