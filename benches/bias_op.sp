@@ -8,14 +8,13 @@ vss vss 0 0
 xbias vdd vss vbp vbn vbr vbc vcmi bias
 
 * representative mirror loads
-xtail tailload vbp vddl vddl sg13_lv_pmos w=144u l=0.5u ng=18
-vtail tailload 0 0.3
+xtail tailload vbp vddl vddl sg13_lv_pmos w=288u l=0.5u ng=36
+vtail tailload 0 0.4
 xm6 m6load vbc vddl vddl sg13_lv_pmos w=64u l=0.5u ng=8
 vm6 m6load 0 0.6
-xcas casload vbn casdrain vss sg13_lv_nmos w=20u l=0.5u ng=2
-icas vddl casload 150u
-xsink casdrain casdrain vss vss sg13_lv_nmos w=5u l=1u
-xm16 nulld vbr nulls vss sg13_lv_nmos w=11u l=1u
+xload loadd vbn vss vss sg13_lv_nmos w=40u l=2u ng=4
+vload loadd 0 0.3
+xm16 nulld vbr nulls vss sg13_lv_nmos w=9.5u l=1u
 vnulls nulls 0 0.35
 vnulld nulld 0 0.35
 rcmi vcmi vss 1g

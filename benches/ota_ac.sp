@@ -9,7 +9,7 @@ vss vss 0 0
 vcm vcm 0 {vdd/2}
 
 xbias vdd vss vbp vbn vbr vbc vcmi bias
-xota vdd vss gp gn outp outn vcmfb vbp vbn vbr vbc ota
+xota vdd vss gp gn outp outn vcmfb vbp vbn vbr vbc cmsense cmgate ota
 
 * loop break at the OTA inputs
 vip gp sump dc 0 ac 1
@@ -42,13 +42,8 @@ bcm cmdrv 0 v = v(vbc) + 20*((v(outp)+v(outn))/2 - v(vcm))
 rcm cmdrv vcmfb 1meg
 ccm vcmfb 0 1
 
-* Local CM loop break at the gate of Mym (needs the schematic). Mym is switched off by its mult and
-* replaced by a copy driven from lprobe; a second copy keeps Mym's gate load on cmy. Keep both copies
-* at Mym's size.
-xmymcopy xota.cmz lprobe vdd vdd sg13_lv_pmos w=16u l=0.5u m=1e-6
-xmymload mymload xota.cmy vdd vdd sg13_lv_pmos w=16u l=0.5u
-vmymload mymload 0 0.35
-vlprobe lprobe 0 dc 0 ac 0
+* Local CM loop joined through a probe from cmsense to cmgate, opened later in AC only
+vlprobe cmgate cmsense dc 0 ac 0
 
 .nodeset v(outp)=0.6 v(outn)=0.6 v(sump)=0.3 v(sumn)=0.3
 
@@ -61,10 +56,9 @@ let vdd_v = v(vdd)
 let vsd11 = v(vdd) - v(vbr)
 * needs the schematic: device probes
 let veff16 = v(vbr) - v(xota.o1n) - @n.xota.xm16p.nsg13_lv_nmos[vth]
-let cmy_op = v(xota.cmy)
 echo veff16 = $&veff16
 echo vsd11 = $&vsd11
-print v(outp) v(outn) v(xota.o1n) v(xota.o1p) v(xota.tail) v(xota.cmz) v(xota.kn) v(vcmfb) v(vbc) v(sump)
+print v(outp) v(outn) v(xota.o1n) v(xota.o1p) v(xota.tail) v(xota.dn) v(xota.cmz) v(vcmfb) v(vbc) v(sump)
 
 * voltage injection
 ac dec 40 1 10g
@@ -103,12 +97,9 @@ echo gbw_mhz = $&gbw_mhz
 * local CM loop of stage 1
 alter @iip[acmag] = 0
 alter @iin[acmag] = 0
-alter @vlprobe[dc] = op1.cmy_op
-alter @n.xota.xmym.nsg13_lv_pmos[mult] = 1e-6
-alter @n.xmymcopy.nsg13_lv_pmos[mult] = 1
 alter @vlprobe[acmag] = 1
 ac dec 40 1 10g
-let tl = -v(xota.cmy) / v(lprobe)
+let tl = -v(cmsense) / v(cmgate)
 let tldb = db(tl)
 let tlph = 180 / pi * cph(tl)
 meas ac ugfl when tldb = 0 fall = 1
