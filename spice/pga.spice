@@ -7,7 +7,7 @@ xbias vdd vss vbp vbn vbr vbc vcmi bias
 
 * amplifier; each side's charge enters the input that turns its own output the other way, so the
 * transfer, which inverts, and the amplifier together give a non-inverting PGA
-xota vdd vss sumn sump outp outn vcmfb vbp vbn vbr vbc ota
+xota vdd vss sumn sump outp outn vcmfb vbp vbn vbr vbc cml cml ota
 
 * input arrays with their feedback capacitors
 xsamp_p vdd vss inp vcm vcmi sump outp rs sa sb sc sd va vb vc vd eb ec ed fv fo sampler

@@ -21,7 +21,7 @@ proc p_side {side note} {
 set y -400
 foreach {symbol net} {
     iopin vdd iopin vss ipin inp ipin inn opin outp opin outn
-    ipin vcmfb ipin vbp ipin vbn ipin vbr ipin vbc
+    ipin vcmfb ipin vbp ipin vbn ipin vbr ipin vbc opin cmsense ipin cmgate
 } {
     incr y 40
     schematic::port $symbol $net -400 $y
@@ -47,10 +47,11 @@ schematic::nmos M4 150 150 {kp cmz vss vss} 45u 1u -fingers 3
 
 # Place the stage-1 CM loop
 schematic::text 500 -450 "stage-1 CM loop" 0.3
-schematic::nmos Ms1 450 150 {cmy o1n vss vss} 5u 1u -note "M7 density, holds o1 at VGS7"
-schematic::nmos Ms2 650 150 {cmy o1p vss vss} 5u 1u
-schematic::pmos My 450 -350 {cmy cmy vdd vdd} 16u 0.5u
-schematic::pmos Mym 650 -350 {cmz cmy vdd vdd} 16u 0.5u -note "half of the Mz current"
+schematic::nmos Ms1 450 150 {cmsense o1n vss vss} 5u 1u -note "M7 density, holds o1 at VGS7"
+schematic::nmos Ms2 650 150 {cmsense o1p vss vss} 5u 1u
+schematic::pmos My 450 -350 {cmsense cmsense vdd vdd} 16u 0.5u
+schematic::pmos Mym 650 -350 {cmz cmgate vdd vdd} 16u 0.5u \
+    -note "half of the Mz current, gate joined to cmsense outside so the loop breaks at a node"
 schematic::pmos M0 850 -350 {cmz vbp vdd vdd} 16u 0.5u -note "fixed half from vbp"
 schematic::nmos Mz 850 150 {cmz cmz vss vss} 20u 1u -fingers 2
 
@@ -73,7 +74,7 @@ foreach {side o1 out x} {p o1n outp 1100 n o1p outn 1500} {
 schematic::text 0 400 "wire load estimate" 0.3
 set i 0
 foreach {net value} {
-    tail 5f dn 3f dp 3f o1n 5f o1p 5f kn 2f kp 2f cmy 3f
+    tail 5f dn 3f dp 3f o1n 5f o1p 5f kn 2f kp 2f cmsense 3f
     cmz 3f ccp 3f ccn 3f outp 10f outn 10f inp 5f inn 5f
 } {
     schematic::wire_load Cw[expr {$i + 1}] [expr {100 * $i}] 500 $net $value
