@@ -165,8 +165,8 @@ while period lt 13
     let want[11] = en_d
     let want[12] = p1_on*run_flag
     let want[13] = p2_on*run_flag
-    let want[14] = p1_on
-    let want[15] = phase2e[check]
+    let want[14] = p1_on + off - p1_on*off
+    let want[15] = phase2e[check] + off - phase2e[check]*off
     let want[16] = p1_on + off - p1_on*off
     let position = 0
     foreach out rs sa sb sc sd va vb vc vd eb ec ed fv fo c1 c2 sh

@@ -71,8 +71,11 @@ module pga_ctrl (
     assign ed = en_d;
 
     // CMFB and output short
-    assign c1 = p1;
-    assign c2 = p2e;
+    // Until the first p2 after reset, c1 and c2 are both closed, which joins vcmfb to vbc and the
+    // outputs to vcm through the refresh switches. The sense capacitors then start with their
+    // steady-state charge, so the output CM needs no warm-up from an arbitrary vcmfb.
+    assign c1 = p1 | !run;
+    assign c2 = p2e | !run;
     assign sh = p1 | !run;
 
 endmodule
