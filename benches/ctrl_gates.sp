@@ -163,8 +163,8 @@ while period lt 13
     let want[9] = en_b
     let want[10] = en_c
     let want[11] = en_d
-    let want[12] = p1_on*run_flag
-    let want[13] = p2_on*run_flag
+    let want[12] = p1_on + off - p1_on*off
+    let want[13] = p2_on + off - p2_on*off
     let want[14] = p1_on + off - p1_on*off
     let want[15] = phase2e[check] + off - phase2e[check]*off
     let want[16] = p1_on + off - p1_on*off

@@ -1,24 +1,36 @@
 * PGA held in a phase
 
-* Bench-only DC paths for nodes that only capacitors hold in this phase. The summing nodes go to
-* vcmi. vcmfb goes to the level where the switched-capacitor CMFB settles, vbc plus the output CM's
-* distance from vcm, as its refresh capacitors hold it in steady state. Each path is 1 Gohm, noiseless,
-* and far below any crossover, so it sets the operating point and nothing else.
-rdcp sump vcmi 1g noisy=0
-rdcn sumn vcmi 1g noisy=0
-bcmfb ncmfb 0 v = v(vbc) + (v(outp) + v(outn)) / 2 - v(vcm)
-rdcc vcmfb ncmfb 1g noisy=0
+* Tie levels, set by the bench from a transient of the same circuit before any held analysis
+vhsum nhsum 0 {vdd/4}
+vhfb nhfb 0 {vdd/2}
+vhldp nhldp 0 {vdd/2}
+vhldn nhldn 0 {vdd/2}
 
-* The next-stage capacitors float while p2 is low; this gives them a level for the p1 state
-rldp xfix.ldp vcm 1g noisy=0
-rldn xfix.ldn vcm 1g noisy=0
+* Bench-side DC paths for the nodes that only capacitors hold: the summing nodes and vcmfb in p2,
+* vcmfb and the next-stage capacitors in p1. Each is an ideal inductor in series with a resistor.
+* The inductor is a short at DC, so the tie beats any leakage, and is open and noiseless in .ac and
+* .noise (1 GH is 6 Tohm at 1 kHz). It is allowed only because it stays in the bench, where the
+* kit has no inductor to offer. The resistor is 1 ohm where a tie holds a node and 1 Tohm where it
+* must let go (during the transient, and on a node that a switch drives in that phase). The bench
+* sets each inductor to 1 GH only for the held analyses: at that value L/dt swamps the transient's
+* matrix, so the netlist gives 1 nH.
+lhp sump nhp 1n
+rhp nhp nhsum 1t noisy=0
+lhn sumn nhn 1n
+rhn nhn nhsum 1t noisy=0
+lhfb vcmfb nhf 1n
+rhfb nhf nhfb 1t noisy=0
+lhldp xfix.ldp nhlp 1n
+rhldp nhlp nhldp 1t noisy=0
+lhldn xfix.ldn nhln 1n
+rhldn nhln nhldn 1t noisy=0
 
 * Register state of a run at this gain: gain code loaded and reset released. A DC solution leaves a
 * latch in either state and ignores .nodeset here, so each register's holding node (net5 of the kit's
-* cell) is tied through 1 kohm to its level; the tie carries no current once the latch agrees.
-rset_run xctrl.xreg_logic_core_run.net5 nset_run 1k
-rset_code1 xctrl.xreg_logic_core_code_1.net5 nset_code1 1k
-rset_code0 xctrl.xreg_logic_core_code_0.net5 nset_code0 1k
+* cell) is tied through 1 kohm to its level in the held analyses; the tie carries no current once the latch agrees.
+rset_run xctrl.xreg_logic_core_run.net5 nset_run 1t noisy=0
+rset_code1 xctrl.xreg_logic_core_code_1.net5 nset_code1 1t noisy=0
+rset_code0 xctrl.xreg_logic_core_code_0.net5 nset_code0 1t noisy=0
 vset_run nset_run 0 {vdd}
 vset_code1 nset_code1 0 {g1v}
 vset_code0 nset_code0 0 {g0v}

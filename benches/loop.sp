@@ -15,53 +15,104 @@ vinp inps 0 {vdd/2}
 vinn inns 0 {vdd/2}
 vg1 g1s 0 {g1v}
 vg0 g0s 0 {g0v}
-vrst rsts 0 {vdd}
+vlocal nlocal 0 {local_cm_loop}
 
-* p2 held; the control block alters these to the p1 state later
-vp1 p1s 0 0
-vp1e p1es 0 0
-vp2 p2s 0 {vdd}
-vp2e p2es 0 {vdd}
+* Phases and reset: the DC values give the reset state in p1 for the transient that finds the held
+* levels, and the control block alters them to each held phase
+vp1 p1s 0 dc {vdd} pulse({vdd} 0 237.5n 0.1n 0.1n 264.9n 500n)
+vp1e p1es 0 dc {vdd} pulse({vdd} 0 234.5n 0.1n 0.1n 267.9n 500n)
+vp2 p2s 0 dc 0 pulse(0 {vdd} 252.5n 0.1n 0.1n 234.9n 500n)
+vp2e p2es 0 dc 0 pulse(0 {vdd} 252.5n 0.1n 0.1n 231.9n 500n)
+vrst rsts 0 dc 0 pwl(0 0 100n 0 100.1n {vdd})
 
 xfix vddb 0 p1s p1es p2s p2es g1s g0s rsts vcms inps inns outp outn
 + p1 p1e p2 p2e g1 g0 rst_n vcm inp inn fixture
 
-* Tian probes: series sources from the network side (x) to the OTA's gates (y), current into x
+* Tian probes: series sources from the network side (x) to the OTA's gates (y), current into x.
+* Stage 1's local CM loop breaks between the OTA's cmsense (x) and cmgate (y) ports.
 vtp sump_o sump dc 0 ac 0
 vtn sumn_o sumn dc 0 ac 0
 itp 0 sump dc 0 ac 0
 itn 0 sumn dc 0 ac 0
 vtc vcmfb_o vcmfb dc 0 ac 0
 itc 0 vcmfb dc 0 ac 0
+vlcm cml_o cml dc 0 ac 0
+ilcm 0 cml dc 0 ac 0
 
 .include benches/held.spice
-
-* Stage 1's local CM loop is opened at the gate of the OTA's mirror Mym (schematic names). For that
-* run Mym is switched off through its multiplier and a copy of the same size takes its place, its
-* gate fed from Mym's gate node through a Tian probe, so the operating point does not move. Keep the
-* copy at Mym's size.
-xmymcopy xota.cmz lprobe vdd vdd sg13_lv_pmos w=16u l=0.5u m=1e-6
-vlcm lprobe xota.cmy dc 0 ac 0
-ilcm 0 xota.cmy dc 0 ac 0
 
 .control
 
 * Return ratio from the two injections (Middlebrook's general feedback theorem):
 * Tv = -vx/vy under voltage injection, Ti = -(1 + i)/i under unit current injection,
-* T = (Tv Ti - 1)/(Tv + Ti + 2). PM = 180 deg + phase of T where |T| falls through 1.
+* T = (Tv Ti - 1)/(Tv + Ti + 2). A negative loop has T's phase near 0 deg at 1 kHz; one that is
+* not fails with pm = -180 and sign = -1. Otherwise PM = 180 deg + phase of T where |T| falls
+* through 1.
 
-* operating point: nulling stack headroom and output CM; Veff16 reads M16's threshold by a device
-* probe, which needs the schematic
+* Run six periods from reset with every tie let go, and read the levels at the end of the last p2
+* (just before p2e falls) and of the p1 that follows
+save v(sump) v(sumn) v(vcmfb) v(outp) v(outn) v(xfix.ldp) v(xfix.ldn) v(vdd) v(nlocal)
+tran 0.2n 3.24u 0 1n
+let vdd_level = v(vdd)[0]
+let local_loop = v(nlocal)[0]
+let sumcm = (v(sump) + v(sumn)) / 2
+let ocm = (v(outp) + v(outn)) / 2
+meas tran sum_p2 find sumcm at=2.984u
+meas tran fb_p2 find v(vcmfb) at=2.984u
+meas tran fb_p2_before find v(vcmfb) at=2.484u
+meas tran ocm_p2 find ocm at=2.984u
+meas tran fb_p1 find v(vcmfb) at=3.233u
+meas tran ocm_p1 find ocm at=3.233u
+meas tran ldp_p1 find v(xfix.ldp) at=3.233u
+meas tran ldn_p1 find v(xfix.ldn) at=3.233u
+let drift = abs(fb_p2 - fb_p2_before) * 1000
+set tran_plot = "$curplot"
+set vdd_value = "$&vdd_level"
+set local_value = "$&local_loop"
+set sum_p2_value = "$&sum_p2"
+set fb_p2_value = "$&fb_p2"
+set ocm_p2_value = "$&ocm_p2"
+set fb_p1_value = "$&fb_p1"
+set ocm_p1_value = "$&ocm_p1"
+set drift_value = "$&drift"
+
+* Hold p2 with the summing nodes and vcmfb tied to their levels and the registers to a run
+alter vp1 dc = 0
+alter vp1e dc = 0
+alter vp2 dc = $vdd_value
+alter vp2e dc = $vdd_value
+alter vrst dc = $vdd_value
+alter vhsum dc = $sum_p2_value
+alter vhfb dc = $fb_p2_value
+alter vhldp dc = $&ldp_p1
+alter vhldn dc = $&ldn_p1
+alter lhp 1g
+alter lhn 1g
+alter lhfb 1g
+alter lhldp 1g
+alter lhldn 1g
+alter rhp 1
+alter rhn 1
+alter rhfb 1
+alter rset_run 1k
+alter rset_code1 1k
+alter rset_code0 1k
+save all
 op
-let vdd_level = v(vdd)
 let vsd11 = v(vdd) - v(vbr)
-let veff16 = v(vbr) - v(xota.o1n) - @n.xota.xm16p.nsg13_lv_nmos[vth]
-let vocm = (v(outp) + v(outn)) / 2
-setplot const
-let vdd_level = op1.vdd_level
-let vsd11 = op1.vsd11
-let veff16 = op1.veff16
-let vocm = op1.vocm
+let sum_held = (v(sump) + v(sumn)) / 2
+let ocm_held = (v(outp) + v(outn)) / 2
+let fb_held = v(vcmfb)
+let err_sum = abs(sum_held - $sum_p2_value) * 1000
+let err_fb_p2 = abs(fb_held - $fb_p2_value) * 1000
+let err_ocm_p2 = abs(ocm_held - $ocm_p2_value) * 1000
+set vsd11_value = "$&vsd11"
+set sum_held_value = "$&sum_held"
+set fb_held_p2_value = "$&fb_held"
+set ocm_held_p2_value = "$&ocm_held"
+set err_sum_value = "$&err_sum"
+set err_fb_p2_value = "$&err_fb_p2"
+set err_ocm_p2_value = "$&err_ocm_p2"
 
 * differential, p2
 alter @vtp[acmag] = 0.5
@@ -69,6 +120,7 @@ alter @vtn[acmag] = 0.5
 alter @vtn[acphase] = 180
 ac dec 40 1k 10g
 let tv = -(v(sump) - v(sumn)) / (v(sump_o) - v(sumn_o))
+set tv_plot = "$curplot"
 alter @vtp[acmag] = 0
 alter @vtn[acmag] = 0
 alter @itp[acmag] = 0.5
@@ -77,20 +129,39 @@ alter @itn[acphase] = 180
 ac dec 40 1k 10g
 let id = i(vtp) - i(vtn)
 let ti = -(1 + id) / id
-let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let t = ({$tv_plot}.tv * ti - 1) / ({$tv_plot}.tv + ti + 2)
 let tdb = db(t)
 let tph = cph(t) * 180 / pi
-meas ac f_dm when tdb=0 fall=1
-meas ac ph_dm find tph at=f_dm
-let pm = 180 + ph_dm
-while pm gt 180
-  let pm = pm - 360
+let ph_lf = tph[0]
+while ph_lf gt 180
+  let ph_lf = ph_lf - 360
 end
-let a0 = tdb[0]
-setplot const
-let pm_dm_deg = ac2.pm
-let ugf_dm_mhz = ac2.f_dm / 1e6
-let t0_db = ac2.a0
+while ph_lf le -180
+  let ph_lf = ph_lf + 360
+end
+let f_cross = 0
+let pm = -180
+let sign = -1
+if abs(ph_lf) lt 45
+  let sign = 1
+  if tdb[0] gt 0
+    if vecmin(tdb) lt 0
+      meas ac f_cross when tdb=0 fall=1
+      meas ac ph_cross find tph at=f_cross
+      let pm = 180 + ph_cross
+      while pm gt 180
+        let pm = pm - 360
+      end
+    end
+  end
+end
+set ph_lf_dm = "$&ph_lf"
+let t_lf = tdb[0]
+set t_lf_dm = "$&t_lf"
+let f_mhz = f_cross / 1e6
+set f_dm = "$&f_mhz"
+set pm_dm = "$&pm"
+set sign_dm = "$&sign"
 alter @itp[acmag] = 0
 alter @itn[acmag] = 0
 
@@ -98,94 +169,210 @@ alter @itn[acmag] = 0
 alter @vtc[acmag] = 1
 ac dec 40 1k 10g
 let tv = -v(vcmfb) / v(vcmfb_o)
+set tv_plot = "$curplot"
 alter @vtc[acmag] = 0
 alter @itc[acmag] = 1
 ac dec 40 1k 10g
 let ti = -(1 + i(vtc)) / i(vtc)
-let t = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
+let t = ({$tv_plot}.tv * ti - 1) / ({$tv_plot}.tv + ti + 2)
 let tdb = db(t)
 let tph = cph(t) * 180 / pi
-meas ac f_cm when tdb=0 fall=1
-meas ac ph_cm find tph at=f_cm
-let pm = 180 + ph_cm
-while pm gt 180
-  let pm = pm - 360
+let ph_lf = tph[0]
+while ph_lf gt 180
+  let ph_lf = ph_lf - 360
 end
-setplot const
-let pm_cm_p2 = ac4.pm
-let ugf_cm_p2_mhz = ac4.f_cm / 1e6
-alter @itc[acmag] = 0
-
-* common mode at vcmfb, p1: outputs shorted, next-stage load let go
-alter vp1 dc = $&vdd_level
-alter vp1e dc = $&vdd_level
-alter vp2 dc = 0
-alter vp2e dc = 0
-alter @vtc[acmag] = 1
-ac dec 40 1k 10g
-let tv = -v(vcmfb) / v(vcmfb_o)
-alter @vtc[acmag] = 0
-alter @itc[acmag] = 1
-ac dec 40 1k 10g
-let ti = -(1 + i(vtc)) / i(vtc)
-let t = (ac5.tv * ti - 1) / (ac5.tv + ti + 2)
-let tdb = db(t)
-let tph = cph(t) * 180 / pi
-meas ac f_cm when tdb=0 fall=1
-meas ac ph_cm find tph at=f_cm
-let pm = 180 + ph_cm
-while pm gt 180
-  let pm = pm - 360
+while ph_lf le -180
+  let ph_lf = ph_lf + 360
 end
-setplot const
-let pm_cm_p1 = ac6.pm
-let ugf_cm_p1_mhz = ac6.f_cm / 1e6
+let f_cross = 0
+let pm = -180
+let sign = -1
+if abs(ph_lf) lt 45
+  let sign = 1
+  if tdb[0] gt 0
+    if vecmin(tdb) lt 0
+      meas ac f_cross when tdb=0 fall=1
+      meas ac ph_cross find tph at=f_cross
+      let pm = 180 + ph_cross
+      while pm gt 180
+        let pm = pm - 360
+      end
+    end
+  end
+end
+set ph_lf_cm_p2 = "$&ph_lf"
+let t_lf = tdb[0]
+set t_lf_cm_p2 = "$&t_lf"
+let f_mhz = f_cross / 1e6
+set f_cm_p2 = "$&f_mhz"
+set pm_cm_p2 = "$&pm"
+set sign_cm_p2 = "$&sign"
 alter @itc[acmag] = 0
 
 * stage 1's local CM loop, p2
-alter vp1 dc = 0
-alter vp1e dc = 0
-alter vp2 dc = $&vdd_level
-alter vp2e dc = $&vdd_level
-alter @n.xota.xmym.nsg13_lv_pmos[mult] = 1e-6
-alter @n.xmymcopy.nsg13_lv_pmos[mult] = 1
-alter @vlcm[acmag] = 1
+if $local_value gt 0.5
+  alter @vlcm[acmag] = 1
+  ac dec 40 1k 10g
+  let tv = -v(cml) / v(cml_o)
+  set tv_plot = "$curplot"
+  alter @vlcm[acmag] = 0
+  alter @ilcm[acmag] = 1
+  ac dec 40 1k 10g
+  let ti = -(1 + i(vlcm)) / i(vlcm)
+  let t = ({$tv_plot}.tv * ti - 1) / ({$tv_plot}.tv + ti + 2)
+  let tdb = db(t)
+  let tph = cph(t) * 180 / pi
+  let ph_lf = tph[0]
+  while ph_lf gt 180
+    let ph_lf = ph_lf - 360
+  end
+  while ph_lf le -180
+    let ph_lf = ph_lf + 360
+  end
+  let f_cross = 0
+  let pm = -180
+  let sign = -1
+  if abs(ph_lf) lt 45
+    let sign = 1
+    if tdb[0] gt 0
+      if vecmin(tdb) lt 0
+        meas ac f_cross when tdb=0 fall=1
+        meas ac ph_cross find tph at=f_cross
+        let pm = 180 + ph_cross
+        while pm gt 180
+          let pm = pm - 360
+        end
+      end
+    end
+  end
+  set ph_lf_lcm = "$&ph_lf"
+  let t_lf = tdb[0]
+  set t_lf_lcm = "$&t_lf"
+  let f_mhz = f_cross / 1e6
+  set f_lcm = "$&f_mhz"
+  set pm_lcm = "$&pm"
+  set sign_lcm = "$&sign"
+  alter @ilcm[acmag] = 0
+end
+
+* Hold p1: outputs shorted, next-stage load let go and tied to its sample, summing nodes on vcmi
+alter vp1 dc = $vdd_value
+alter vp1e dc = $vdd_value
+alter vp2 dc = 0
+alter vp2e dc = 0
+alter vhfb dc = $fb_p1_value
+alter rhp 1t
+alter rhn 1t
+alter rhldp 1
+alter rhldn 1
+op
+let ocm_held = (v(outp) + v(outn)) / 2
+let fb_held = v(vcmfb)
+let err_fb_p1 = abs(fb_held - $fb_p1_value) * 1000
+let err_ocm_p1 = abs(ocm_held - $ocm_p1_value) * 1000
+set fb_held_p1_value = "$&fb_held"
+set ocm_held_p1_value = "$&ocm_held"
+set err_fb_p1_value = "$&err_fb_p1"
+set err_ocm_p1_value = "$&err_ocm_p1"
+
+* common mode at vcmfb, p1
+alter @vtc[acmag] = 1
 ac dec 40 1k 10g
-let tv = -v(xota.cmy) / v(lprobe)
-alter @vlcm[acmag] = 0
-alter @ilcm[acmag] = 1
+let tv = -v(vcmfb) / v(vcmfb_o)
+set tv_plot = "$curplot"
+alter @vtc[acmag] = 0
+alter @itc[acmag] = 1
 ac dec 40 1k 10g
-let ti = -(1 + i(vlcm)) / i(vlcm)
-let t = (ac7.tv * ti - 1) / (ac7.tv + ti + 2)
+let ti = -(1 + i(vtc)) / i(vtc)
+let t = ({$tv_plot}.tv * ti - 1) / ({$tv_plot}.tv + ti + 2)
 let tdb = db(t)
 let tph = cph(t) * 180 / pi
-meas ac f_lcm when tdb=0 fall=1
-meas ac ph_lcm find tph at=f_lcm
-let pm = 180 + ph_lcm
-while pm gt 180
-  let pm = pm - 360
+let ph_lf = tph[0]
+while ph_lf gt 180
+  let ph_lf = ph_lf - 360
 end
-setplot const
-let pm_lcm = ac8.pm
+while ph_lf le -180
+  let ph_lf = ph_lf + 360
+end
+let f_cross = 0
+let pm = -180
+let sign = -1
+if abs(ph_lf) lt 45
+  let sign = 1
+  if tdb[0] gt 0
+    if vecmin(tdb) lt 0
+      meas ac f_cross when tdb=0 fall=1
+      meas ac ph_cross find tph at=f_cross
+      let pm = 180 + ph_cross
+      while pm gt 180
+        let pm = pm - 360
+      end
+    end
+  end
+end
+set ph_lf_cm_p1 = "$&ph_lf"
+let t_lf = tdb[0]
+set t_lf_cm_p1 = "$&t_lf"
+let f_mhz = f_cross / 1e6
+set f_cm_p1 = "$&f_mhz"
+set pm_cm_p1 = "$&pm"
+set sign_cm_p1 = "$&sign"
+alter @itc[acmag] = 0
 
-* lowest common-mode margin of the three loops
+* lowest common-mode margin over the CMFB in both phases and stage 1's local loop
+setplot const
 let margins = vector(3)
-let margins[0] = pm_cm_p2
-let margins[1] = pm_cm_p1
-let margins[2] = pm_lcm
+let margins[0] = $pm_cm_p2
+let margins[1] = $pm_cm_p1
+let margins[2] = 180
+if $local_value gt 0.5
+  let margins[2] = $pm_lcm
+end
 let pm_cm_deg = vecmin(margins)
 
-echo "vocm = $&vocm"
-echo "vsd11 = $&vsd11"
-echo "veff16 = $&veff16"
-echo "t0_db = $&t0_db"
-echo "ugf_dm_mhz = $&ugf_dm_mhz"
-echo "pm_dm_deg = $&pm_dm_deg"
-echo "ugf_cm_p2_mhz = $&ugf_cm_p2_mhz"
-echo "pm_cm_p2 = $&pm_cm_p2"
-echo "ugf_cm_p1_mhz = $&ugf_cm_p1_mhz"
-echo "pm_cm_p1 = $&pm_cm_p1"
-echo "pm_lcm = $&pm_lcm"
+* worst distance of the held levels from the transient's
+let errors = vector(5)
+let errors[0] = $err_sum_value
+let errors[1] = $err_fb_p2_value
+let errors[2] = $err_ocm_p2_value
+let errors[3] = $err_fb_p1_value
+let errors[4] = $err_ocm_p1_value
+let held_err_mv = vecmax(errors)
+
+echo "sum_tran = $sum_p2_value"
+echo "sum_held = $sum_held_value"
+echo "vcmfb_p2_tran = $fb_p2_value"
+echo "vcmfb_p2_held = $fb_held_p2_value"
+echo "ocm_p2_tran = $ocm_p2_value"
+echo "ocm_p2_held = $ocm_held_p2_value"
+echo "vcmfb_p1_tran = $fb_p1_value"
+echo "vcmfb_p1_held = $fb_held_p1_value"
+echo "ocm_p1_tran = $ocm_p1_value"
+echo "ocm_p1_held = $ocm_held_p1_value"
+echo "vcmfb_drift_mv = $drift_value"
+echo "held_err_mv = $&held_err_mv"
+echo "vsd11 = $vsd11_value"
+echo "t0_db = $t_lf_dm"
+echo "ph_lf_dm = $ph_lf_dm"
+echo "dm_sign = $sign_dm"
+echo "ugf_dm_mhz = $f_dm"
+echo "pm_dm_deg = $pm_dm"
+echo "ph_lf_cm_p2 = $ph_lf_cm_p2"
+echo "cm_p2_sign = $sign_cm_p2"
+echo "ugf_cm_p2_mhz = $f_cm_p2"
+echo "pm_cm_p2 = $pm_cm_p2"
+echo "ph_lf_cm_p1 = $ph_lf_cm_p1"
+echo "cm_p1_sign = $sign_cm_p1"
+echo "ugf_cm_p1_mhz = $f_cm_p1"
+echo "pm_cm_p1 = $pm_cm_p1"
+echo "local_cm_loop = $local_value"
+if $local_value gt 0.5
+  echo "t_lf_lcm_db = $t_lf_lcm"
+  echo "ph_lf_lcm = $ph_lf_lcm"
+  echo "lcm_sign = $sign_lcm"
+  echo "ugf_lcm_mhz = $f_lcm"
+  echo "pm_lcm = $pm_lcm"
+end
 echo "pm_cm_deg = $&pm_cm_deg"
 .endc
 .end

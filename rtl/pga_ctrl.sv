@@ -55,7 +55,7 @@ module pga_ctrl (
     assign sb = p1 & run & en_b;
     assign sc = p1 & run & en_c;
     assign sd = p1 & run & en_d;
-    assign fv = p1 & run;
+    assign fv = p1 | !run;
 
     // Amplify phase
     // A disabled group keeps its bottom plate on vcm in both phases.
@@ -63,7 +63,7 @@ module pga_ctrl (
     assign vb = run & (p2 | !en_b);
     assign vc = run & (p2 | !en_c);
     assign vd = run & (p2 | !en_d);
-    assign fo = p2 & run;
+    assign fo = p2 | !run;
 
     // Top plates of groups B to D
     assign eb = en_b;
@@ -71,9 +71,9 @@ module pga_ctrl (
     assign ed = en_d;
 
     // CMFB and output short
-    // Until the first p2 after reset, c1 and c2 are both closed, which joins vcmfb to vbc and the
-    // outputs to vcm through the refresh switches. The sense capacitors then start with their
-    // steady-state charge, so the output CM needs no warm-up from an arbitrary vcmfb.
+    // Until the first p2 after reset, c1 and c2 are both closed, which joins vcmfb to vbc, and fv
+    // and fo hold both outputs at vcm through Cf's plate switches. The sense capacitors then start
+    // with their steady-state charge, so the output CM needs no warm-up from an arbitrary vcmfb.
     assign c1 = p1 | !run;
     assign c2 = p2e | !run;
     assign sh = p1 | !run;
