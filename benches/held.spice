@@ -9,8 +9,8 @@ vhldn nhldn 0 {vdd/2}
 * Bench-side DC paths for the nodes that only capacitors hold: the summing nodes and vcmfb in p2,
 * vcmfb and the next-stage capacitors in p1. Each is an ideal inductor in series with a resistor.
 * The inductor is a short at DC, so the tie beats any leakage, and is open and noiseless in .ac and
-* .noise (1 GH is 6 Tohm at 1 kHz). It is allowed only because it stays in the bench, where the
-* kit has no inductor to offer. The resistor is 1 ohm where a tie holds a node and 1 Tohm where it
+* .noise (1 GH is 6 Tohm at 1 kHz). An ideal inductor is used only because it stays on the bench
+* side and is open in .ac and .noise; none joins the IP's blocks. The resistor is 1 ohm where a tie holds a node and 1 Tohm where it
 * must let go (during the transient, and on a node that a switch drives in that phase). The bench
 * sets each inductor to 1 GH only for the held analyses: at that value L/dt swamps the transient's
 * matrix, so the netlist gives 1 nH.
@@ -27,7 +27,8 @@ rhldn nhln nhldn 1t noisy=0
 
 * Register state of a run at this gain: gain code loaded and reset released. A DC solution leaves a
 * latch in either state and ignores .nodeset here, so each register's holding node (net5 of the kit's
-* cell) is tied through 1 kohm to its level in the held analyses; the tie carries no current once the latch agrees.
+* cell) is tied through 1 kohm to its level in the held analyses. The tie carries no current once
+* the latch agrees.
 rset_run xctrl.xreg_logic_core_run.net5 nset_run 1t noisy=0
 rset_code1 xctrl.xreg_logic_core_code_1.net5 nset_code1 1t noisy=0
 rset_code0 xctrl.xreg_logic_core_code_0.net5 nset_code0 1t noisy=0

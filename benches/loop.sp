@@ -45,9 +45,10 @@ ilcm 0 cml dc 0 ac 0
 
 * Return ratio from the two injections (Middlebrook's general feedback theorem):
 * Tv = -vx/vy under voltage injection, Ti = -(1 + i)/i under unit current injection,
-* T = (Tv Ti - 1)/(Tv + Ti + 2). A negative loop has T's phase near 0 deg at 1 kHz; one that is
-* not fails with pm = -180 and sign = -1. Otherwise PM = 180 deg + phase of T where |T| falls
-* through 1.
+* T = (Tv Ti - 1)/(Tv + Ti + 2). A negative loop has T's phase within 45 deg of 0 at 1 kHz. A loop
+* that does not, or that never falls through 0 dB, prints pm = -180 and no margin is read from it,
+* because its phase at crossover says nothing about stability. Otherwise PM = 180 deg + phase of T
+* where |T| falls through 1.
 
 * Run six periods from reset with every tie let go, and read the levels at the end of the last p2
 * (just before p2e falls) and of the p1 that follows
@@ -66,7 +67,6 @@ meas tran ocm_p1 find ocm at=3.233u
 meas tran ldp_p1 find v(xfix.ldp) at=3.233u
 meas tran ldn_p1 find v(xfix.ldn) at=3.233u
 let drift = abs(fb_p2 - fb_p2_before) * 1000
-set tran_plot = "$curplot"
 set vdd_value = "$&vdd_level"
 set local_value = "$&local_loop"
 set sum_p2_value = "$&sum_p2"
