@@ -9,7 +9,6 @@ PGA gain error under mismatch
 .param vid={vdo/gain}
 .param g1v={gain>=4 ? vdd : 0}
 .param g0v={(gain==2 || gain==8) ? vdd : 0}
-.param vbc_drop=0.54
 
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
@@ -31,9 +30,6 @@ vinn inns 0 pwl(0 {vdd/2-vid/2} 370n {vdd/2-vid/2} 370.1n {vdd/2+vid/2} 870n {vd
 xfix vddb 0 p1s p1es p2s p2es g1s g0s rsts vcms inps inns outp outn
 + p1 p1e p2 p2e g1 g0 rst_n vcm inp inn fixture
 xdut vdd 0 inp inn outp outn vcm p1 p1e p2 p2e g1 g0 rst_n pga
-
-* The CMFB's sense node has no DC path, so it starts at vbc's nominal level
-.ic v(xdut.vcmfb)={vdd-vbc_drop}
 
 .tran 0.2n 3u 0 1n
 

@@ -45,10 +45,11 @@ ilcm 0 cml dc 0 ac 0
 
 * Return ratio from the two injections (Middlebrook's general feedback theorem):
 * Tv = -vx/vy under voltage injection, Ti = -(1 + i)/i under unit current injection,
-* T = (Tv Ti - 1)/(Tv + Ti + 2). A negative loop has T's phase within 45 deg of 0 at 1 kHz. A loop
-* that does not, or that never falls through 0 dB, prints pm = -180 and no margin is read from it,
-* because its phase at crossover says nothing about stability. Otherwise PM = 180 deg + phase of T
-* where |T| falls through 1.
+* T = (Tv Ti - 1)/(Tv + Ti + 2). A negative loop has T's phase within 45 deg of 0 where |T| peaks.
+* That is read at the peak rather than at 1 kHz because leakage at hot fast corners gives the loops a
+* phase lead there. A loop that fails it, or that never falls through 0 dB, prints pm = -180 and no
+* margin is read from it, because its phase at crossover says nothing about stability. Otherwise
+* PM = 180 deg + phase of T where |T| falls through 1.
 
 * Run six periods from reset with every tie let go, and read the levels at the end of the last p2
 * (just before p2e falls) and of the p1 that follows
@@ -132,19 +133,27 @@ let ti = -(1 + id) / id
 let t = ({$tv_plot}.tv * ti - 1) / ({$tv_plot}.tv + ti + 2)
 let tdb = db(t)
 let tph = cph(t) * 180 / pi
-let ph_lf = tph[0]
-while ph_lf gt 180
-  let ph_lf = ph_lf - 360
+let peak = 0
+let k = 1
+while k lt length(tdb)
+  if tdb[k] gt tdb[peak]
+    let peak = k
+  end
+  let k = k + 1
 end
-while ph_lf le -180
-  let ph_lf = ph_lf + 360
+let ph_peak = tph[peak]
+while ph_peak gt 180
+  let ph_peak = ph_peak - 360
+end
+while ph_peak le -180
+  let ph_peak = ph_peak + 360
 end
 let f_cross = 0
 let pm = -180
 let sign = -1
-if abs(ph_lf) lt 45
+if abs(ph_peak) lt 45
   let sign = 1
-  if tdb[0] gt 0
+  if tdb[peak] gt 0
     if vecmin(tdb) lt 0
       meas ac f_cross when tdb=0 fall=1
       meas ac ph_cross find tph at=f_cross
@@ -155,9 +164,9 @@ if abs(ph_lf) lt 45
     end
   end
 end
-set ph_lf_dm = "$&ph_lf"
-let t_lf = tdb[0]
-set t_lf_dm = "$&t_lf"
+set ph_peak_dm = "$&ph_peak"
+let t_peak = tdb[peak]
+set t_peak_dm = "$&t_peak"
 let f_mhz = f_cross / 1e6
 set f_dm = "$&f_mhz"
 set pm_dm = "$&pm"
@@ -177,19 +186,27 @@ let ti = -(1 + i(vtc)) / i(vtc)
 let t = ({$tv_plot}.tv * ti - 1) / ({$tv_plot}.tv + ti + 2)
 let tdb = db(t)
 let tph = cph(t) * 180 / pi
-let ph_lf = tph[0]
-while ph_lf gt 180
-  let ph_lf = ph_lf - 360
+let peak = 0
+let k = 1
+while k lt length(tdb)
+  if tdb[k] gt tdb[peak]
+    let peak = k
+  end
+  let k = k + 1
 end
-while ph_lf le -180
-  let ph_lf = ph_lf + 360
+let ph_peak = tph[peak]
+while ph_peak gt 180
+  let ph_peak = ph_peak - 360
+end
+while ph_peak le -180
+  let ph_peak = ph_peak + 360
 end
 let f_cross = 0
 let pm = -180
 let sign = -1
-if abs(ph_lf) lt 45
+if abs(ph_peak) lt 45
   let sign = 1
-  if tdb[0] gt 0
+  if tdb[peak] gt 0
     if vecmin(tdb) lt 0
       meas ac f_cross when tdb=0 fall=1
       meas ac ph_cross find tph at=f_cross
@@ -200,9 +217,9 @@ if abs(ph_lf) lt 45
     end
   end
 end
-set ph_lf_cm_p2 = "$&ph_lf"
-let t_lf = tdb[0]
-set t_lf_cm_p2 = "$&t_lf"
+set ph_peak_cm_p2 = "$&ph_peak"
+let t_peak = tdb[peak]
+set t_peak_cm_p2 = "$&t_peak"
 let f_mhz = f_cross / 1e6
 set f_cm_p2 = "$&f_mhz"
 set pm_cm_p2 = "$&pm"
@@ -222,19 +239,27 @@ if $local_value gt 0.5
   let t = ({$tv_plot}.tv * ti - 1) / ({$tv_plot}.tv + ti + 2)
   let tdb = db(t)
   let tph = cph(t) * 180 / pi
-  let ph_lf = tph[0]
-  while ph_lf gt 180
-    let ph_lf = ph_lf - 360
+  let peak = 0
+  let k = 1
+  while k lt length(tdb)
+    if tdb[k] gt tdb[peak]
+      let peak = k
+    end
+    let k = k + 1
   end
-  while ph_lf le -180
-    let ph_lf = ph_lf + 360
+  let ph_peak = tph[peak]
+  while ph_peak gt 180
+    let ph_peak = ph_peak - 360
+  end
+  while ph_peak le -180
+    let ph_peak = ph_peak + 360
   end
   let f_cross = 0
   let pm = -180
   let sign = -1
-  if abs(ph_lf) lt 45
+  if abs(ph_peak) lt 45
     let sign = 1
-    if tdb[0] gt 0
+    if tdb[peak] gt 0
       if vecmin(tdb) lt 0
         meas ac f_cross when tdb=0 fall=1
         meas ac ph_cross find tph at=f_cross
@@ -245,9 +270,9 @@ if $local_value gt 0.5
       end
     end
   end
-  set ph_lf_lcm = "$&ph_lf"
-  let t_lf = tdb[0]
-  set t_lf_lcm = "$&t_lf"
+  set ph_peak_lcm = "$&ph_peak"
+  let t_peak = tdb[peak]
+  set t_peak_lcm = "$&t_peak"
   let f_mhz = f_cross / 1e6
   set f_lcm = "$&f_mhz"
   set pm_lcm = "$&pm"
@@ -287,19 +312,27 @@ let ti = -(1 + i(vtc)) / i(vtc)
 let t = ({$tv_plot}.tv * ti - 1) / ({$tv_plot}.tv + ti + 2)
 let tdb = db(t)
 let tph = cph(t) * 180 / pi
-let ph_lf = tph[0]
-while ph_lf gt 180
-  let ph_lf = ph_lf - 360
+let peak = 0
+let k = 1
+while k lt length(tdb)
+  if tdb[k] gt tdb[peak]
+    let peak = k
+  end
+  let k = k + 1
 end
-while ph_lf le -180
-  let ph_lf = ph_lf + 360
+let ph_peak = tph[peak]
+while ph_peak gt 180
+  let ph_peak = ph_peak - 360
+end
+while ph_peak le -180
+  let ph_peak = ph_peak + 360
 end
 let f_cross = 0
 let pm = -180
 let sign = -1
-if abs(ph_lf) lt 45
+if abs(ph_peak) lt 45
   let sign = 1
-  if tdb[0] gt 0
+  if tdb[peak] gt 0
     if vecmin(tdb) lt 0
       meas ac f_cross when tdb=0 fall=1
       meas ac ph_cross find tph at=f_cross
@@ -310,9 +343,9 @@ if abs(ph_lf) lt 45
     end
   end
 end
-set ph_lf_cm_p1 = "$&ph_lf"
-let t_lf = tdb[0]
-set t_lf_cm_p1 = "$&t_lf"
+set ph_peak_cm_p1 = "$&ph_peak"
+let t_peak = tdb[peak]
+set t_peak_cm_p1 = "$&t_peak"
 let f_mhz = f_cross / 1e6
 set f_cm_p1 = "$&f_mhz"
 set pm_cm_p1 = "$&pm"
@@ -352,23 +385,23 @@ echo "ocm_p1_held = $ocm_held_p1_value"
 echo "vcmfb_drift_mv = $drift_value"
 echo "held_err_mv = $&held_err_mv"
 echo "vsd11 = $vsd11_value"
-echo "t0_db = $t_lf_dm"
-echo "ph_lf_dm = $ph_lf_dm"
+echo "t0_db = $t_peak_dm"
+echo "ph_peak_dm = $ph_peak_dm"
 echo "dm_sign = $sign_dm"
 echo "ugf_dm_mhz = $f_dm"
 echo "pm_dm_deg = $pm_dm"
-echo "ph_lf_cm_p2 = $ph_lf_cm_p2"
+echo "ph_peak_cm_p2 = $ph_peak_cm_p2"
 echo "cm_p2_sign = $sign_cm_p2"
 echo "ugf_cm_p2_mhz = $f_cm_p2"
 echo "pm_cm_p2 = $pm_cm_p2"
-echo "ph_lf_cm_p1 = $ph_lf_cm_p1"
+echo "ph_peak_cm_p1 = $ph_peak_cm_p1"
 echo "cm_p1_sign = $sign_cm_p1"
 echo "ugf_cm_p1_mhz = $f_cm_p1"
 echo "pm_cm_p1 = $pm_cm_p1"
 echo "local_cm_loop = $local_value"
 if $local_value gt 0.5
-  echo "t_lf_lcm_db = $t_lf_lcm"
-  echo "ph_lf_lcm = $ph_lf_lcm"
+  echo "t_peak_lcm_db = $t_peak_lcm"
+  echo "ph_peak_lcm = $ph_peak_lcm"
   echo "lcm_sign = $sign_lcm"
   echo "ugf_lcm_mhz = $f_lcm"
   echo "pm_lcm = $pm_lcm"
