@@ -65,3 +65,51 @@ Operating points lost at -40 C
    fail again. Every node now has 1 Tohm to ground (rshunt) and Newton gets 1,000 iterations, and the
    mirror's copy takes its gate from the mirror's own node through a Tian probe, so its operating point
    does not move.
+
+Held operating point off the circuit's own (D4)
+   The loop and noise benches tied the floating nodes by 1 Gohm, which lost to leakage, so the
+   summing-node CM read 0.49 V at tt, gain 8, and 0.72 V at ff, 85 C, against vcmi of 0.27 to 0.29 V,
+   with M5 in triode. Each floating node is now tied through an ideal inductor, a short at DC and open
+   in .ac and .noise, to the level that a six-period transient of the same deck reaches at the end of
+   p2 (or p1). The held summing-node CM, vcmfb and output CM are printed beside the transient's and
+   agree within 0.03 mV at tt and ss, gains 1 and 8.
+
+Inductor ties stall the transient
+   With the ties at 1 GH during the transient, ngspice stopped at 4 ps with 'Timestep too small' on
+   outp, because L/dt of 1e21 swamps the matrix. The netlist gives the inductors 1 nH behind a 1 Tohm
+   resistor, and the bench sets 1 GH and 1 ohm only for the held analyses.
+
+Stage 1's local CM loop reads as a positive loop (D2)
+   At the circuit's own operating point, with the CMFB and the differential loop closed, the return
+   ratio broken between cmsense and cmgate reads 51.9 dB at 168 deg at 1 kHz (tt, gain 8), 27.4 dB at
+   -173 deg (tt, gain 1), 46.3 dB at -167 deg (ss, gain 8) and 22.2 dB at -177 deg (ss, gain 1). Its
+   phase then rises by about 90 deg between 10 kHz and 1 MHz, the sign of a right-half-plane pole in
+   the circuit with the loop held open. The CMFB's own loops read within 10 deg of 0 at 1 kHz. The loop
+   bench now prints pm_cm = -180 for such a loop, so pm_cm fails until the OTA's stage-1 CM loop reads
+   as a negative loop. No fix yet.
+
+Output CM after reset (D5)
+   With the CMFB switches running in reset as in operation, a start with vcmfb at 0 V left the output
+   CM 511 mV from vcm at the fourth p2 after reset, and a start at vdd 319 mV (tt, gain 8). While run
+   is low, pga_ctrl now closes c1 and c2 together, which joins vcmfb to vbc, and fv with fo, which hold
+   the outputs at vcm through Cf's plate switches, so the sense capacitors start near their
+   steady-state charge whatever vcmfb was. Starts at 0 V and at vdd now give the same output CM within
+   0.02 mV at every corner. The output CM still misses vcm by 59 to 95 mV at the fourth p2 and moves
+   by 13 to 21 mV over the last three periods, because at vcmfb = vbc stage 2 pulls the outputs about
+   0.5 V below vcm (vcmfb_sweep reads vcmfb 40 mV below vbc at ocm = vcm, tt). The outputs then sit
+   40 mV below vcm against the switches in reset, and the settled CM lies 40 mV or more below vcm
+   (D6). No fix yet in the OTA.
+
+Loop sign read in a leakage lead
+   At ff_hot, gain 1, the differential return ratio read +60 deg at 1 kHz, because leakage of the
+   summing nodes at 85 C puts a high-pass corner near 2 kHz, and the sign check failed a loop that is
+   negative (-0.1 deg where |T| peaks, 92 deg margin). The sign is now read where |T| peaks.
+
+Noise counts the off switches' kT/C at hot corners
+   Held at the circuit's own operating point, noise_g8 reads 102.5 uV at tt, 172.8 uV at ff and
+   111.5 uV at ff_hot (85 C), against 90.0 uV at ss and 98.8 uV at ss_cold. At ff the largest
+   contributors are the summing-node reset switch (MNRS) and the top-plate park switches, all off in
+   p2. At 85 C their leakage brings each node's corner near 1 kHz, so .noise integrated from 1 kHz
+   seems to count the kT/C of those nodes beside the sampled term. Integrated from 100 kHz instead, the
+   OTA part at ff falls from 158.8 uV to 71.0 uV (98.4 uV in total). The integration band is
+   unchanged and the row is unmet.
