@@ -81,12 +81,14 @@ Inductor ties stall the transient
 
 Stage 1's local CM loop reads as a positive loop (D2)
    At the circuit's own operating point, with the CMFB and the differential loop closed, the return
-   ratio broken between cmsense and cmgate reads 51.9 dB at 168 deg at 1 kHz (tt, gain 8), 27.4 dB at
-   -173 deg (tt, gain 1), 46.3 dB at -167 deg (ss, gain 8) and 22.2 dB at -177 deg (ss, gain 1). Its
-   phase then rises by about 90 deg between 10 kHz and 1 MHz, the sign of a right-half-plane pole in
-   the circuit with the loop held open. The CMFB's own loops read within 10 deg of 0 at 1 kHz. The loop
-   bench now prints pm_cm = -180 for such a loop, so pm_cm fails until the OTA's stage-1 CM loop reads
-   as a negative loop. No fix yet.
+   ratio broken between cmsense and cmgate peaks at 52.1 dB and -179.9 deg (tt, gain 8) and at 19.7 to
+   51.8 dB within 8 deg of 180 at tt, ss, ss_cold and ff, gains 1 and 8. Only ff_hot reads a negative
+   loop (-1.7 and -0.7 deg, 100 and 103 deg of margin). The CMFB's loops peak within 0.3 deg of 0 in
+   both phases. Held at AC, the summing nodes turn the local loop negative (37.7 dB, -0.3 deg, 99.9
+   deg at tt, gain 8), while vcmfb held leaves it positive (22.8 dB, 168 deg), so the positive path
+   runs from stage 1's output CM through M7, the outputs, Cf and the summing-node CM back into the
+   input pair. The loop bench now prints pm_cm = -180 for such a loop, so pm_cm fails at every corner
+   but ff_hot. No fix yet in the OTA.
 
 Output CM after reset (D5)
    With the CMFB switches running in reset as in operation, a start with vcmfb at 0 V left the output
