@@ -115,3 +115,10 @@ Noise counts the off switches' kT/C at hot corners
    seems to count the kT/C of those nodes beside the sampled term. Integrated from 100 kHz instead, the
    OTA part at ff falls from 158.8 uV to 71.0 uV (98.4 uV in total). The integration band is
    unchanged and the row is unmet.
+
+First operating point of gainerr at ff
+   At ff with the second mismatch draw, the reset-state operating point fails gmin and source stepping
+   and is found by ngspice's transient fallback, while the first draw, and tt and ss_cold without
+   mismatch, converge by gmin stepping. A .nodeset of the floating bottom plates and next-stage
+   capacitors at vcm, or of the bias nodes near their running levels, changed nothing, so neither is
+   kept. No fix yet.
