@@ -141,3 +141,60 @@ Output CM below vcm (D6)
 Nulling zero below the crossover
    With M16 at 7.5 um, gm7 R16 reached 9.5 and the zero fell under the gain-1 crossover at ff_hot. The
    return ratio then stayed above 1 up to 113 MHz, and zero over crossover read 0.44. M16 is 9.5 um.
+
+Held operating point off the circuit's own (D4)
+   The loop and noise benches tied the floating nodes by 1 Gohm, which lost to leakage, so the
+   summing-node CM read 0.49 V at tt, gain 8, and 0.72 V at ff, 85 C, against vcmi of 0.27 to 0.29 V,
+   with M5 in triode. Each floating node is now tied through an ideal inductor, a short at DC and open
+   in .ac and .noise, to the level that a six-period transient of the same deck reaches at the end of
+   p2 (or p1). The held summing-node CM, vcmfb and output CM are printed beside the transient's and
+   agree within 0.03 mV at tt and ss, gains 1 and 8.
+
+Inductor ties stall the transient
+   With the ties at 1 GH during the transient, ngspice stopped at 4 ps with 'Timestep too small' on
+   outp, because L/dt of 1e21 swamps the matrix. The netlist gives the inductors 1 nH behind a 1 Tohm
+   resistor, and the bench sets 1 GH and 1 ohm only for the held analyses.
+
+Stage 1's local CM loop reads as a positive loop (D2)
+   At the circuit's own operating point, with the CMFB and the differential loop closed, the return
+   ratio broken between cmsense and cmgate peaks at 52.1 dB and -179.9 deg (tt, gain 8) and at 19.7 to
+   51.8 dB within 8 deg of 180 at tt, ss, ss_cold and ff, gains 1 and 8. Only ff_hot reads a negative
+   loop (-1.7 and -0.7 deg, 100 and 103 deg of margin). The CMFB's loops peak within 0.3 deg of 0 in
+   both phases. Held at AC, the summing nodes turn the local loop negative (37.7 dB, -0.3 deg, 99.9
+   deg at tt, gain 8), while vcmfb held leaves it positive (22.8 dB, 168 deg), so the positive path
+   runs from stage 1's output CM through M7, the outputs, Cf and the summing-node CM back into the
+   input pair. The loop bench now prints pm_cm = -180 for such a loop, so pm_cm fails at every corner
+   but ff_hot. No fix yet in the OTA.
+
+Output CM after reset (D5)
+   With the CMFB switches running in reset as in operation, a start with vcmfb at 0 V left the output
+   CM 511 mV from vcm at the fourth p2 after reset, and a start at vdd 319 mV (tt, gain 8). While run
+   is low, pga_ctrl now closes c1 and c2 together, which joins vcmfb to vbc, and fv with fo, which hold
+   the outputs at vcm through Cf's plate switches, so the sense capacitors start near their
+   steady-state charge whatever vcmfb was. Starts at 0 V and at vdd now give the same output CM within
+   0.02 mV at every corner. The output CM still misses vcm by 59 to 95 mV at the fourth p2 and moves
+   by 13 to 21 mV over the last three periods, because at vcmfb = vbc stage 2 pulls the outputs about
+   0.5 V below vcm (vcmfb_sweep reads vcmfb 40 mV below vbc at ocm = vcm, tt). The outputs then sit
+   40 mV below vcm against the switches in reset, and the settled CM lies 40 mV or more below vcm
+   (D6). No fix yet in the OTA.
+
+Loop sign read in a leakage lead
+   At ff_hot, gain 1, the differential return ratio read +60 deg at 1 kHz, because leakage of the
+   summing nodes at 85 C puts a high-pass corner near 2 kHz, and the sign check failed a loop that is
+   negative (-0.1 deg where |T| peaks, 92 deg margin). The sign is now read where |T| peaks.
+
+Noise counts the off switches' kT/C at hot corners
+   Held at the circuit's own operating point, noise_g8 reads 102.5 uV at tt, 172.8 uV at ff and
+   111.5 uV at ff_hot (85 C), against 90.0 uV at ss and 98.8 uV at ss_cold. At ff the largest
+   contributors are the summing-node reset switch (MNRS) and the top-plate park switches, all off in
+   p2. At 85 C their leakage brings each node's corner near 1 kHz, so .noise integrated from 1 kHz
+   seems to count the kT/C of those nodes beside the sampled term. Integrated from 100 kHz instead, the
+   OTA part at ff falls from 158.8 uV to 71.0 uV (98.4 uV in total). The integration band is
+   unchanged and the row is unmet.
+
+First operating point of gainerr at ff
+   At ff with the second mismatch draw, the reset-state operating point fails gmin and source stepping
+   and is found by ngspice's transient fallback, while the first draw, and tt and ss_cold without
+   mismatch, converge by gmin stepping. A .nodeset of the floating bottom plates and next-stage
+   capacitors at vcm, or of the bias nodes near their running levels, changed nothing, so neither is
+   kept. No fix yet.
