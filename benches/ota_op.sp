@@ -71,9 +71,9 @@ let margins[18] = @n.xota.xm7p.nsg13_lv_nmos[vds] - @n.xota.xm7p.nsg13_lv_nmos[v
 let margins[19] = @n.xota.xm7n.nsg13_lv_nmos[vds] - @n.xota.xm7n.nsg13_lv_nmos[vdss]
 let sat_margin_mv = vecmin(margins) * 1000
 
-* nulling stack: M16's overdrive on both sides and M11's room
-let veff16p = v(vbr) - v(xota.o1n) - @n.xota.xm16p.nsg13_lv_nmos[vth]
-let veff16n = v(vbr) - v(xota.o1p) - @n.xota.xm16n.nsg13_lv_nmos[vth]
+* nulling stack: M16's overdrive on both sides, read from its own gate, and M11's room
+let veff16p = @n.xota.xm16p.nsg13_lv_nmos[vgs] - @n.xota.xm16p.nsg13_lv_nmos[vth]
+let veff16n = @n.xota.xm16n.nsg13_lv_nmos[vgs] - @n.xota.xm16n.nsg13_lv_nmos[vth]
 let veffs = vector(2)
 let veffs[0] = veff16p
 let veffs[1] = veff16n
