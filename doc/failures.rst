@@ -104,3 +104,24 @@ Output CM below vcm (D6)
 Nulling zero below the crossover
    With M16 at 7.5 um, gm7 R16 reached 9.5 and the zero fell under the gain-1 crossover at ff_hot. The
    return ratio then stayed above 1 up to 113 MHz, and zero over crossover read 0.44. M16 is 9.5 um.
+
+Tail headroom at ss with low passives (crossing)
+   ``ota_op`` at ss, 1.08 V, 85 C with bcs passives reads 7.6 mV of VDS - VDSsat on the tail M5,
+   while M1 keeps 185 mV. vcmi follows the NMOS threshold and the tail sits one PMOS VSG above it, so
+   the tail rises with both thresholds at ss, and the low passives raise every current. Lowering vcmi
+   moves the shortage to M1 at ff_hot (79 mV today). A vcmi set one replica VSG1 and a fixed multiple
+   of the bias overdrive below vdd would hold M5's room at every corner. Not fixed yet.
+
+Noise above 90 uV at the low-capacitance corners
+   ``noise`` reads 93.4 uV at ss_cold and 96.6 uV at ff (85 C, bcs), against 84 to 88 uV at the
+   other corners. At ff the input pair gives 55% of the output noise power in p2, and 43% of that is
+   gate tunnelling shot noise integrated from 1 kHz, which grows with the pair's 58 um2 of gate. The
+   summing node carries about 600 fF besides Cs and Cf, which sets the sampled term at 70 uV. A smaller
+   pair trades the gate noise against flicker noise and gains about 2 uV. Not fixed yet.
+
+gm7 R16 does not track
+   ``ota_op`` reads gm7 R16 from 6.12 (ss_cold) to 7.50 (ff), 20% of the mean, so the zero sits at
+   1.18 to 2.14 times the gain-1 crossover. Veff16 follows M18 from 172 to 249 mV, which is square-law
+   behaviour, while M7 at half M13's density runs in moderate inversion, where gm7 follows the current
+   more than the overdrive. A denser M7 and M12 would track better but cost the output swing that
+   ff_hot needs. Not fixed yet.
