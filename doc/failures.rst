@@ -189,8 +189,17 @@ Noise counts the off switches' kT/C at hot corners
    contributors are the summing-node reset switch (MNRS) and the top-plate park switches, all off in
    p2. At 85 C their leakage brings each node's corner near 1 kHz, so .noise integrated from 1 kHz
    seems to count the kT/C of those nodes beside the sampled term. Integrated from 100 kHz instead, the
-   OTA part at ff falls from 158.8 uV to 71.0 uV (98.4 uV in total). The integration band is
-   unchanged and the row is unmet.
+   OTA part at ff falls from 158.8 uV to 71.0 uV (98.4 uV in total). These were runs of the first
+   landing's OTA.
+
+   The cause is the estimate's lower frequency. Current noise into the summing nodes (the off
+   switches' channels, and with the redesigned stage 1 the input pair's gate tunnelling) reaches the
+   output through Cf as a 1/f^2 spectrum, and .noise integrated from 1 kHz counts a millisecond of
+   its build-up. The summing nodes and Cf are reset every period, so it builds up for about 250 ns,
+   which equals the integral from about 200 kHz. ``noise`` now integrates from 100 kHz and prints
+   the OTA part from 1 kHz beside it (vn_ota_1k_uv). With the redesigned OTA, extracted, at 85 C:
+   ff reads 88.4 uV (OTA part 53.8 uV, 100.4 uV from 1 kHz) and tt 84.1 uV (52.4 and 59.9 uV),
+   from ``signoff sim signoff/pga.toml noise --corner ff --at temp=85`` and the same at tt.
 
 First operating point of gainerr at ff
    At ff with the second mismatch draw, the reset-state operating point fails gmin and source stepping
