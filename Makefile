@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/
 CORNER ?= tt
 GAIN ?= 8
 
-.PHONY: all netlist logic bench loop test layout model-check sweep-thd clean
+.PHONY: all netlist logic bench loop test layout crossings model-check sweep-thd clean
 
 all: netlist logic layout build/bench/pga_open.spice
 
@@ -78,6 +78,21 @@ doc/bias_layout.png doc/ota_layout.png: doc/%_layout.png: build/gds/%.gds layout
 
 model-check sweep-thd:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+# Each block's shortest bench at the crossing corners, once, outside CI
+CROSSINGS := ff_hot_high tt_hot ss_cold_high ss_hot_bcs ff_hot_bcs ff_cold_wcs tt_wcs tt_bcs
+crossings: all
+	@for corner in $(CROSSINGS); do \
+	  echo "== crossing $$corner"; \
+	  signoff sim signoff/crossings.toml sampler_ron cmfb_block ctrl_gates ota_loop -j 4 \
+	    --corner $$corner --out build/crossings/$$corner/blocks || exit 1; \
+	  signoff sim signoff/crossings.toml ota_op --schematic --corner $$corner \
+	    --out build/crossings/$$corner/ota_op || exit 1; \
+	  signoff sim signoff/crossings.toml startup --corner $$corner --at ramp_us=1 \
+	    --out build/crossings/$$corner/startup || exit 1; \
+	  signoff sim signoff/crossings.toml func --corner $$corner --at gain=8 \
+	    --out build/crossings/$$corner/func || exit 1; \
+	done
 
 clean:
 	rm -rf build spec
