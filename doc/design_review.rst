@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the requirements and the
 plan. Each finding below has its failing case, its severity, the fix (or the reason for none) and the
-test or run that covers it. A later review of the plan added C1. Findings marked *next* are covered
-when the corners and the drawn core are closed.
+test or run that covers it. A later review of the plan added C1. D1 to D8 come from a review of the
+first landing, which read its netlists and benches and ran short variants of its benches, one bench
+at one corner.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +57,7 @@ when the corners and the drawn core are closed.
      - serious
      - ss_cold takes bcs passives. The crossings add ss with bcs at 85 C, ff with wcs at -40 C, and
        tt with wcs and bcs.
-     - CI corners; crossing runs (*next*)
+     - CI corners; crossing runs (see :doc:`crossings`)
    * - R7
      - .noise's own input referral means nothing in p2, and p1's .noise already integrates to kT/C,
        so adding kT/C again gives 112 uV against 100.
@@ -76,14 +77,14 @@ when the corners and the drawn core are closed.
        patch disappears once the OTA is extracted.
      - serious
      - The planted fault moves M16's gate to the wrong bias net in schematic and layout.
-     - planted fault (*next*)
+     - planted fault ``nulling_gate`` (schematic and layout), caught by pm_dm_g1_tt
    * - R10
      - At ss, 1.08 V, 85 C the M11, M12, M13 stack above VGS7 leaves M11 out of saturation or M16 in
        weak inversion, so gm7 RC is no longer set by W/L.
      - serious
-     - Veff7 = Veff13 of about 0.1 V and long channels on M7, M13, M12 and M16. The loop bench
-       prints Veff16 and VSD11.
-     - ``loop`` at every corner, which prints Veff16 and VSD11
+     - Veff7 = Veff13 of about 0.1 V and long channels on M7, M13, M12 and M16. ``ota_op`` prints
+       Veff16 and VSD11 on the schematic.
+     - ``ota_op`` rows veff16 and sat_margin at every corner
    * - R11
      - At ss_cold a minimum-length TG at 0.54 V has both devices below threshold, so Ron is about
        5 kohm, HD3 about -46 dBc and settling 40 ns longer.
@@ -102,12 +103,13 @@ when the corners and the drawn core are closed.
      - minor
      - The layout fault moves a whole NMOS out of reach, and a script of the project's own measures
        LU.b for every part.
-     - layout fault and its script (*next*)
+     - ``tools/lub.py`` and its tests; the ``lub`` rows and the ``layout_tie`` fault in the bias's
+       configuration
    * - R14
      - ss_cold may be slower than ss where the input pair runs near weak inversion.
      - minor
      - GBW of 130 MHz or more at every corner, ss_cold included.
-     - ``settle`` at every corner (*next*)
+     - ``settle`` at every corner
    * - C1
      - The loop bench keeps the 1 pF next-stage load on the outputs in its p1 state, where the next
        stage has let go of it, so the CM crossover is higher than measured.
@@ -115,3 +117,53 @@ when the corners and the drawn core are closed.
      - The 1 pF load hangs on a kit TG closed in p2 only, in every transient bench too. The p1
        state of ``loop`` runs without it.
      - ``loop`` (pm_cm in p1)
+   * - D1
+     - func at gain 8 missed 1% when hot (1.58% at tt 85 C, 3.83% at ff 85 C 1.32 V), because the
+       NMOS cascode of stage 1's load could not stay saturated under o1, which sits at VGS7.
+     - serious
+     - Stage 1 has one NMOS load per side and bleeds at the cascode sources, driven by the local CM
+       loop, so o1 stays at VGS7 with 61 mV or more of VDS - VDSsat on every stage-1 device. The
+       fifth corner ff_hot (ff, 1.08 V, 85 C, wcs) runs in CI.
+     - ``func`` at five corners; ``ota_op`` sat_margin; the crossings
+   * - D2
+     - pm_cm read a margin from a positive loop, the local CM loop broken at the mirror's gate.
+     - serious
+     - Each return ratio's phase is read where its magnitude peaks, and a loop that is not within
+       45 deg of 0 there prints -180, which fails. Stage 1's CM is opened at its output nodes, which
+       every CM path of stage 1 passes.
+     - ``loop`` (pm_cm)
+   * - D3
+     - startup could not fail, because a supply ramp starts the bias by itself.
+     - serious
+     - The bench also starts from the dead state, holds the final current to 60 to 130 uA, and reads
+       the start-up leg from nodes. A planted fault puts the leg's drain on a wrong node.
+     - ``startup`` and ``bias_startup``; fault ``startup_drain``
+   * - D4
+     - The held operating point of loop and noise was not the circuit's, because 1 Gohm ties lost to
+       leakage.
+     - serious
+     - Floating nodes are held through 1 GH inductors at the levels of a transient of the same
+       deck, and the benches fail when a held level differs by more than 10 mV.
+     - rows loop_held and noise_held
+   * - D5
+     - The output CM needed about 13 periods from a power-up state of vcmfb.
+     - serious
+     - In reset, pga_ctrl joins vcmfb to vbc and holds the outputs at vcm through Cf's plate
+       switches.
+     - row cm_start, from both rails
+   * - D6
+     - The output CM sat 40 to 130 mV below vcm and gm7 R16 spread with it.
+     - minor
+     - vbc comes from a one-eighth replica of stage 2.
+     - rows vocm_err and gm7_r16 spread
+   * - D7
+     - The nulling zero sat at 2.4 to 3 times the gain-1 crossover.
+     - minor
+     - M16 is sized for 1.2 times, and ``ota_op`` prints the ratio at every corner.
+     - row zero_over_ugf
+   * - D8
+     - loop and startup read device probes that an extracted netlist lacks.
+     - serious
+     - Row figures come from nodes. Device-level figures are in ``ota_op``, whose rows run on the
+       schematic in their own configuration.
+     - every row on the extracted OTA and bias
