@@ -29,15 +29,18 @@ xfix vddb 0 p1s p1es p2s p2es g1s g0s rsts vcms inps inns outp outn
 + p1 p1e p2 p2e g1 g0 rst_n vcm inp inn fixture
 
 * Tian probes: series sources from the network side (x) to the OTA's gates (y), current into x.
-* Stage 1's local CM loop breaks between the OTA's cmsense (x) and cmgate (y) ports.
+* Stage 1's local CM loop breaks at its outputs, between the drains (s1n, s1p) and the gates they
+* feed (s1n_o, s1p_o), with one probe on each side driven alike.
 vtp sump_o sump dc 0 ac 0
 vtn sumn_o sumn dc 0 ac 0
 itp 0 sump dc 0 ac 0
 itn 0 sumn dc 0 ac 0
 vtc vcmfb_o vcmfb dc 0 ac 0
 itc 0 vcmfb dc 0 ac 0
-vlcm cml_o cml dc 0 ac 0
-ilcm 0 cml dc 0 ac 0
+vlcmn s1n_o s1n dc 0 ac 0
+vlcmp s1p_o s1p dc 0 ac 0
+ilcmn 0 s1n dc 0 ac 0
+ilcmp 0 s1p dc 0 ac 0
 
 .include benches/held.spice
 
@@ -228,14 +231,18 @@ alter @itc[acmag] = 0
 
 * stage 1's local CM loop, p2
 if $local_value gt 0.5
-  alter @vlcm[acmag] = 1
+  alter @vlcmn[acmag] = 0.5
+  alter @vlcmp[acmag] = 0.5
   ac dec 40 1k 10g
-  let tv = -v(cml) / v(cml_o)
+  let tv = -(v(s1n) + v(s1p)) / (v(s1n_o) + v(s1p_o))
   set tv_plot = "$curplot"
-  alter @vlcm[acmag] = 0
-  alter @ilcm[acmag] = 1
+  alter @vlcmn[acmag] = 0
+  alter @vlcmp[acmag] = 0
+  alter @ilcmn[acmag] = 0.5
+  alter @ilcmp[acmag] = 0.5
   ac dec 40 1k 10g
-  let ti = -(1 + i(vlcm)) / i(vlcm)
+  let icm = i(vlcmn) + i(vlcmp)
+  let ti = -(1 + icm) / icm
   let t = ({$tv_plot}.tv * ti - 1) / ({$tv_plot}.tv + ti + 2)
   let tdb = db(t)
   let tph = cph(t) * 180 / pi
@@ -277,7 +284,8 @@ if $local_value gt 0.5
   set f_lcm = "$&f_mhz"
   set pm_lcm = "$&pm"
   set sign_lcm = "$&sign"
-  alter @ilcm[acmag] = 0
+  alter @ilcmn[acmag] = 0
+  alter @ilcmp[acmag] = 0
 end
 
 * Hold p1: outputs shorted, next-stage load let go and tied to its sample, summing nodes on vcmi

@@ -44,7 +44,8 @@ xfix vddb 0 p1s p1es p2s p2es g1s g0s rsts vcms inps inns outp outn
 vtp sump_o sump 0
 vtn sumn_o sumn 0
 vtc vcmfb_o vcmfb 0
-vlcm cml_o cml 0
+vlcmn s1n_o s1n 0
+vlcmp s1p_o s1p 0
 itp 0 sump dc 0 ac 0
 
 .include benches/held.spice

@@ -9,7 +9,7 @@ vss vss 0 0
 vcm vcm 0 {vdd/2}
 
 xbias vdd vss vbp vbn vbr vbc vcmi bias
-xota vdd vss gp gn outp outn vcmfb vbp vbn vbr vbc cmsense cmgate ota
+xota vdd vss gp gn outp outn vcmfb vbp vbn vbr vbc s1n_d s1p_d s1n s1p ota
 
 * loop break at the OTA inputs
 vip gp sump dc 0 ac 1
@@ -42,8 +42,9 @@ bcm cmdrv 0 v = v(vbc) + 20*((v(outp)+v(outn))/2 - v(vcm))
 rcm cmdrv vcmfb 1meg
 ccm vcmfb 0 1
 
-* Local CM loop joined through a probe from cmsense to cmgate, opened later in AC only
-vlprobe cmgate cmsense dc 0 ac 0
+* Stage 1's outputs joined through probes from the drains to the gates, opened later in AC only
+vlprobe_n s1n s1n_d dc 0 ac 0
+vlprobe_p s1p s1p_d dc 0 ac 0
 
 .nodeset v(outp)=0.6 v(outn)=0.6 v(sump)=0.3 v(sumn)=0.3
 
@@ -55,10 +56,10 @@ op
 let vdd_v = v(vdd)
 let vsd11 = v(vdd) - v(vbr)
 * needs the schematic: device probes
-let veff16 = v(vbr) - v(xota.o1n) - @n.xota.xm16p.nsg13_lv_nmos[vth]
+let veff16 = v(vbr) - v(s1n) - @n.xota.xm16p.nsg13_lv_nmos[vth]
 echo veff16 = $&veff16
 echo vsd11 = $&vsd11
-print v(outp) v(outn) v(xota.o1n) v(xota.o1p) v(xota.tail) v(xota.dn) v(xota.cmz) v(vcmfb) v(vbc) v(sump)
+print v(outp) v(outn) v(s1n) v(s1p) v(xota.tail) v(xota.dn) v(xota.cmz) v(vcmfb) v(vbc) v(sump)
 
 * voltage injection
 ac dec 40 1 10g
@@ -97,9 +98,10 @@ echo gbw_mhz = $&gbw_mhz
 * local CM loop of stage 1
 alter @iip[acmag] = 0
 alter @iin[acmag] = 0
-alter @vlprobe[acmag] = 1
+alter @vlprobe_n[acmag] = 1
+alter @vlprobe_p[acmag] = 1
 ac dec 40 1 10g
-let tl = -v(cmsense) / v(cmgate)
+let tl = -(v(s1n_d) + v(s1p_d)) / (v(s1n) + v(s1p))
 let tldb = db(tl)
 let tlph = 180 / pi * cph(tl)
 meas ac ugfl when tldb = 0 fall = 1

@@ -11,7 +11,7 @@ rvcm vcms vcm 100
 xdec vcm vss cap_cmim w=81.5u l=81.5u
 
 xbias vdd vss vbp vbn vbr vbc vcmi bias
-xota vdd vss gp gn outp outn vcmfb vbp vbn vbr vbc cml cml ota
+xota vdd vss gp gn outp outn vcmfb vbp vbn vbr vbc s1n s1p s1n s1p ota
 
 * Tian probes between the network (sump, sumn) and the OTA's inputs (gp, gn)
 vip gp sump dc 0 ac 0
@@ -86,7 +86,7 @@ let r16 = 1 / @n.xota.xm16p.nsg13_lv_nmos[gds]
 let cc = @c.xota.xccp.c1[capacitance]
 let gm7_r16 = gm7 * r16
 let fz = 1 / (2 * pi * cc * (r16 - 1 / gm7))
-let o1_mv = v(xota.o1n) * 1000
+let o1_mv = v(s1n) * 1000
 let vocm_mv = (v(outp) + v(outn)) / 2 * 1000
 let vcm_mv = v(vcm) * 1000
 setplot const

@@ -134,18 +134,18 @@ set rows {
         Mb1  nmos {dn vss} cmz
         Mz   nmos {cmz vss} cmz
         Mb2  nmos {dp vss} cmz
-        M3   nmos {o1n vss} vbn
-        M4   nmos {o1p vss} vbn
+        M3   nmos {o1n_drive vss} vbn
+        M4   nmos {o1p_drive vss} vbn
         Ms2  nmos {cmsense vss} o1p
     }
     p1 {
         M6ap pmos {outp vdd} vbp
         M6bp pmos {outp vdd} vcmfb
-        M1c  pmos {o1n dn} vss
+        M1c  pmos {o1n_drive dn} vss
         My   pmos {cmsense vdd} cmsense
-        Mym  pmos {cmz vdd} cmgate
+        Mym  pmos {cmz vdd} cmsense
         M5   pmos {tail vdd} vbp
-        M2c  pmos {o1p dp} vss
+        M2c  pmos {o1p_drive dp} vss
         M6bn pmos {outn vdd} vcmfb
         M6an pmos {outn vdd} vbp
     }
@@ -163,16 +163,18 @@ set rows {
 set channels {
     n2_sd     {vss outp ccp o1n o1p ccn outn}
     n2_gate   {o1n vbr o1p}
-    n1_sd     {vss o1n cmsense dn cmz dp o1p}
+    n1_sd     {vss o1n_drive cmsense dn cmz dp o1p_drive}
     n1_gate   {vbn o1n cmz o1p}
-    p1_sd     {vdd outp o1n dn cmsense tail cmz dp o1p outn}
-    p1_gate   {vbp vcmfb vss cmsense cmgate}
+    p1_sd     {vdd outp o1n_drive dn cmsense tail cmz dp o1p_drive outn}
+    p1_gate   {vbp vcmfb vss cmsense}
     pair_sd   {tail dn dp}
     pair_gate {inp inn tail}
 }
 
 # Trunks on Metal4 to the right, left to right
-set trunks {vss o1n o1p dn dp tail cmz cmsense cmgate vbn vbr vbp vbc vcmfb inp inn ccp ccn outp outn vdd}
+# Stage 1's outputs run apart, the drains (o1n_drive, o1p_drive) and the gates they feed (o1n, o1p),
+# each a port, so that the level above joins them and a bench can open the pair.
+set trunks {vss o1n_drive o1p_drive o1n o1p dn dp tail cmz cmsense vbn vbr vbp vbc vcmfb inp inn ccp ccn outp outn vdd}
 
 set left 6.0
 set y 0.0
@@ -452,7 +454,7 @@ foreach net $trunks {
 
 # Label the ports on their trunks, in the schematic's order
 set index 1
-foreach net {vdd vss inp inn outp outn vcmfb vbp vbn vbr vbc cmsense cmgate} {
+foreach net {vdd vss inp inn outp outn vcmfb vbp vbn vbr vbc o1n_drive o1p_drive o1n o1p} {
     if {![dict exists $trunk_x $net]} {
         error "layout: port $net has no trunk"
     }

@@ -6,8 +6,9 @@
 xbias vdd vss vbp vbn vbr vbc vcmi bias
 
 * amplifier; each side's charge enters the input that turns its own output the other way, so the
-* transfer, which inverts, and the amplifier together give a non-inverting PGA
-xota vdd vss sumn sump outp outn vcmfb vbp vbn vbr vbc cml cml ota
+* transfer, which inverts, and the amplifier together give a non-inverting PGA. Stage 1's outputs
+* leave the OTA as drains and as the gates they feed (s1n, s1p), joined here.
+xota vdd vss sumn sump outp outn vcmfb vbp vbn vbr vbc s1n s1p s1n s1p ota
 
 * input arrays with their feedback capacitors
 xsamp_p vdd vss inp vcm vcmi sump outp rs sa sb sc sd va vb vc vd eb ec ed fv fo sampler

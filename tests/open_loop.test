@@ -42,12 +42,16 @@ test thirteen_words {an OTA without the CM pair opens its inputs and vcmfb only}
     open_loop [write_pga a.spice "xota vdd vss sumn sump outp outn vcmfb vbp vbn vbr vbc ota"]
 } -result {0 {xota vdd vss sumn_o sump_o outp outn vcmfb_o vbp vbn vbr vbc ota} {.param local_cm_loop=0}}
 
-test fifteen_words {the CM pair opens at its gate, the 14th word, and not at its sense} -body {
-    open_loop [write_pga b.spice "xota vdd vss sumn sump outp outn vcmfb vbp vbn vbr vbc cml cml ota"]
-} -result {0 {xota vdd vss sumn_o sump_o outp outn vcmfb_o vbp vbn vbr vbc cml cml_o ota} {.param local_cm_loop=1}}
+test seventeen_words {stage 1's outputs open on their gate side, not at their drains} -body {
+    open_loop [write_pga b.spice "xota vdd vss sumn sump outp outn vcmfb vbp vbn vbr vbc s1n s1p s1n s1p ota"]
+} -result {0 {xota vdd vss sumn_o sump_o outp outn vcmfb_o vbp vbn vbr vbc s1n s1p s1n_o s1p_o ota} {.param local_cm_loop=1}}
 
-test fourteen_words {a line with one CM port fails} -body {
-    open_loop [write_pga c.spice "xota vdd vss sumn sump outp outn vcmfb vbp vbn vbr vbc cml ota"]
+test fifteen_words {the former CM sense and gate pair fails} -body {
+    open_loop [write_pga c.spice "xota vdd vss sumn sump outp outn vcmfb vbp vbn vbr vbc cml cml ota"]
+} -result {1}
+
+test fourteen_words {a line with one extra port fails} -body {
+    open_loop [write_pga e.spice "xota vdd vss sumn sump outp outn vcmfb vbp vbn vbr vbc cml ota"]
 } -result {1}
 
 test no_ota {a subcircuit without an xota line fails} -body {

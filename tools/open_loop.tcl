@@ -2,9 +2,10 @@
 
 # Usage: tclsh tools/open_loop.tcl spice/pga.spice OUT
 # Writes the body of the pga subcircuit as top-level lines, with the OTA's inputs, its vcmfb gate
-# and, where the OTA has them, its stage-1 CM gate (cmgate, 14th word) moved to nets of their own
-# (the same names with _o). The loop and noise benches join them through their probes, and so reach
-# every node that the hierarchy would hide. local_cm_loop tells a bench whether the last pair exists.
+# and, where the OTA has them, the gate side of stage 1's outputs (o1n and o1p, the last two ports)
+# moved to nets of their own (the same names with _o). The loop and noise benches join them through
+# their probes, and so reach every node that the hierarchy would hide. local_cm_loop tells a bench
+# whether stage 1's output pairs exist.
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh tools/open_loop.tcl PGA_SPICE OUT"
     exit 2
@@ -37,9 +38,9 @@ foreach line $lines {
     if {[string match -nocase "xota *" $line]} {
         switch [llength $words] {
             13 {set positions {3 4 7}; set local_cm_loop 0}
-            15 {set positions {3 4 7 13}; set local_cm_loop 1}
+            17 {set positions {3 4 7 14 15}; set local_cm_loop 1}
             default {
-                puts stderr "open_loop: xota line has [llength $words] words, expected 13 or 15: $line"
+                puts stderr "open_loop: xota line has [llength $words] words, expected 13 or 17: $line"
                 exit 1
             }
         }
