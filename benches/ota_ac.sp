@@ -42,9 +42,11 @@ bcm cmdrv 0 v = v(vbc) + 20*((v(outp)+v(outn))/2 - v(vcm))
 rcm cmdrv vcmfb 1meg
 ccm vcmfb 0 1
 
-* Stage 1's outputs joined through probes from the drains to the gates, opened later in AC only
+* Stage 1's outputs joined through Tian probes from the drains to the gates, opened later in AC only
 vlprobe_n s1n s1n_d dc 0 ac 0
 vlprobe_p s1p s1p_d dc 0 ac 0
+ilprobe_n 0 s1n_d dc 0 ac 0
+ilprobe_p 0 s1p_d dc 0 ac 0
 
 .nodeset v(outp)=0.6 v(outn)=0.6 v(sump)=0.3 v(sumn)=0.3
 
@@ -98,12 +100,27 @@ echo gbw_mhz = $&gbw_mhz
 * local CM loop of stage 1
 alter @iip[acmag] = 0
 alter @iin[acmag] = 0
-alter @vlprobe_n[acmag] = 1
-alter @vlprobe_p[acmag] = 1
+* The gates load the break with M7's and M16's capacitance, so a voltage injection alone reads the
+* loop far too high; combine it with a current injection as the loop bench does.
+alter @vlprobe_n[acmag] = 0.5
+alter @vlprobe_p[acmag] = 0.5
 ac dec 40 1 10g
-let tl = -(v(s1n_d) + v(s1p_d)) / (v(s1n) + v(s1p))
+let tv = -(v(s1n_d) + v(s1p_d)) / (v(s1n) + v(s1p))
+set tv_plot = "$curplot"
+alter @vlprobe_n[acmag] = 0
+alter @vlprobe_p[acmag] = 0
+alter @ilprobe_n[acmag] = 0.5
+alter @ilprobe_p[acmag] = 0.5
+ac dec 40 1 10g
+let icm = i(vlprobe_n) + i(vlprobe_p)
+let ti = -(1 + icm) / icm
+let tl = ({$tv_plot}.tv * ti - 1) / ({$tv_plot}.tv + ti + 2)
 let tldb = db(tl)
 let tlph = 180 / pi * cph(tl)
+
+* Start from values that fail, because a failed measure keeps them
+let ugfl = 0
+let phl = -360
 meas ac ugfl when tldb = 0 fall = 1
 meas ac phl find tlph when tldb = 0 fall = 1
 let pml = 180 + phl
