@@ -219,3 +219,21 @@ gm7 R16 does not track
    behaviour, while M7 at half M13's density runs in moderate inversion, where gm7 follows the current
    more than the overdrive. A denser M7 and M12 would track better but cost the output swing that
    ff_hot needs. Not fixed yet.
+
+Stage 1's local CM loop broken at the mirror (D2, continued)
+   With the mirror loop opened between cmsense and cmgate, stage 1's output CM has only the loads and
+   cascodes on it, and the path through M7, Cf, the summing-node CM, the input pair's tail and M5
+   closes a positive loop of gain about 1.2 at gain 8 and about 4 at gain 1 around that node. The
+   system with the mirror opened then has a right-half-plane pole, and the return ratio at tt, gain 1
+   read 30.5 dB and -179.6 deg (pm_cm -180), although every transient settles. A longer M5
+   (576u/1u) and doubled CMFB sense capacitors raised the peak and left the sign. The OTA now brings
+   stage 1's outputs out twice, the drains (o1n_drive, o1p_drive) and the gates they feed (o1n, o1p),
+   joined at the top level, and the loop bench breaks the CM loop there with a probe on each side
+   driven alike, so both paths are inside the return ratio. On the extracted OTA it peaks at 37.7 to
+   42.8 dB within 1.1 deg of 0, and its margin is 79.5 deg or more at every corner, gains 1 and 8.
+
+Voltage-only reading at stage 1's outputs
+   ``ota_ac`` read stage 1's local loop from a voltage injection alone. At the o1 break the gates of
+   M7, Ms1 and M16 load the injection, so the reading stayed above 28 dB up to 10 GHz and the
+   crossover measure found nothing (tt, gain 8, schematic). The bench now combines voltage and current
+   injections and reads 86.2 deg at 3.95 MHz.
