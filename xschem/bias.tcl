@@ -38,8 +38,8 @@ schematic::pmos M31 0 450 {vbp vbp vdd vdd} 8u 0.5u \
     -note "half of M9's density, so the OTA's tail keeps its headroom at 1.08 V"
 schematic::pmos M33a 250 450 {vbc vbp vdd vdd} 16u 0.5u -fingers 2 -note "M6a over eight"
 schematic::pmos M33b 400 450 {vbc vbc vdd vdd} 8u 0.5u -note "M6b over eight"
-schematic::nmos M32 250 600 {vbc n12 vss vss} 20u 1u \
-    -note "M7 over eight at VGS7, so M6b at vbc supplies what M7 draws"
+schematic::nmos M32 250 600 {vbc n12 vss vss} 23.4u 1u -fingers 2 \
+    -note "M7 over eight in two fingers, trimmed so that M6b at vbc supplies what M7 draws at every corner"
 schematic::pmos M34 500 450 {vbn pg vdd vdd} 8u 0.5u -note "one ID13"
 schematic::nmos M35 500 600 {vbn vbn vss vss} 20u 2u \
     -note "long, and the low density keeps M3 and M4 saturated under o1"

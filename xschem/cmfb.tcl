@@ -7,9 +7,9 @@ source [file join $directory schematic.tcl]
 schematic::begin
 
 # Set the capacitor sides
-# Sense 7.7 um square (90 fF) and refresh 5.4 um square (45 fF) put 135 fF on each output.
+# Sense and refresh 7.7 um square (90 fF each) put 180 fF on each output.
 set sense_side 7.7e-6
-set refresh_side 5.4e-6
+set refresh_side 7.7e-6
 
 # Place the ports
 # The seven inout ports go on the symbol's left and the controls on its right.
@@ -24,8 +24,8 @@ foreach {symbol net} {
 
 # Place the sense and refresh capacitors
 schematic::text -200 -800 "Sense and refresh capacitors" 0.4
-schematic::text -200 -770 "sense 90 fF and refresh 45 fF put 135 fF on each output, and each cycle\
-    removes about a quarter of the error"
+schematic::text -200 -770 "sense and refresh 90 fF each put 180 fF on each output, and each cycle\
+    removes about a fifth of the output CM error"
 schematic::mim CSP -200 -650 {vcmfb outp} $sense_side $sense_side
 schematic::mim CSN -80 -650 {vcmfb outn} $sense_side $sense_side
 schematic::mim CRP 40 -650 {refresh_p_top refresh_p_bottom} $refresh_side $refresh_side

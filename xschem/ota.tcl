@@ -67,8 +67,8 @@ foreach {side o1 out x} {p o1n outp 1100 n o1p outn 1500} {
         -fingers 8 -note [p_side $side "CMFB part, eight times the vbc replica"]
     schematic::nmos M7$side $x 150 [list $out $o1 vss vss] 160u 1u -fingers 8 \
         -note [p_side $side "16 x M12, low density keeps 0.24 V of swing at 85 C"]
-    schematic::nmos M16$side [expr {$x + 200}] 0 [list cc$side vbr $o1 vss] 11u 1u -fingers 4 \
-        -note [p_side $side "fingers near M18's width, so Veff16 follows Veff18"]
+    schematic::nmos M16$side [expr {$x + 200}] 0 [list cc$side vbr $o1 vss] 8.2u 0.7u -fingers 3 \
+        -note [p_side $side "fingers near M18's width, L sets the zero at 1.1 to 1.4 times the gain-1 crossover"]
     schematic::mim Cc$side [expr {$x + 300}] 150 [list $out cc$side] 31.6e-6 31.6e-6 \
         -note [p_side $side "1.5 pF"]
 }
