@@ -219,3 +219,45 @@ gm7 R16 does not track
    behaviour, while M7 at half M13's density runs in moderate inversion, where gm7 follows the current
    more than the overdrive. A denser M7 and M12 would track better but cost the output swing that
    ff_hot needs. Not fixed yet.
+
+gm7 R16 tracking, three attempts
+   ``signoff sim signoff/schematic.toml ota_op --corner C --schematic`` read gm7 R16 from 6.12
+   (ss_cold) to 7.50 (ff), a spread of 19.9% of the mean against 5%. The operating point shows that
+   the ratio of gm/ID between M7 and M18 moves by only 4% across the corners, while M7's current moves
+   by 22%: I7 reads 19.6 (ss_cold) to 24.5 (ff) times ID13 against 16. Three causes add up. M7's
+   20 um fingers carry 1.25 (ff_hot) to 1.47 (ss_cold) times the current per width of M12's 10 um
+   finger at the same VGS. Stage 1's CM loop pins o1 with a current of (I1 - I3)/6, which follows the
+   tail (7.0 to 9.9 ID13 a side), so o1 sits 9 mV below n12 at ss_cold and 3 mV above it at ff_hot.
+   M7's VDS is the output CM while M12's is its own VGS, which adds about 6% per 100 mV at L = 1 um.
+
+   The attempts, with gm7 R16 at tt, ss, ss_cold, ff and ff_hot:
+
+   ============================================================  ==================================  ======
+   Change                                                        gm7 R16                             Spread
+   ============================================================  ==================================  ======
+   none                                                          7.03, 6.68, 6.12, 7.50, 7.42        19.9%
+   1: L = 1.5 um on M7, M12, M32, Ms1 and Ms2 at equal density   7.17, 6.71, 6.19, 7.75, 7.53        22.0%
+   2: M7 in 16 fingers of 10 um, as M12                          5.86, 5.64, 4.69, 6.11, 6.41        30.1%
+   3: as 2, and M16 in four fingers near M18's 2.5 um            7.07, 6.71, 6.22, 7.58, 7.36        19.5%
+   4: M16 alone in four fingers, 11 um                           7.23, 6.77, 6.83, 7.91, 7.29        15.8%
+   5: as 4 with M18 at M13's density (5 um, M16 15 um)           8.18, 7.57, 7.68, 9.01, 8.21        17.7%
+   kept: M16 8.2/0.7 um in three fingers                         7.67, 7.07, 7.81, 8.66, 7.44        20.5%
+   ============================================================  ==================================  ======
+
+   Attempt 1 shows that the error is not channel-length modulation. Attempt 2 removes the width
+   offset, which had partly cancelled o1's offset at ss_cold. Attempt 5 leaves Veff16 at 97.6 mV at
+   ss_cold. None reaches 5%, and the kept design is not the one with the least spread, because the
+   zero's place follows gm1 R16 rather than gm7 R16: fz over the crossover is close to 1/(beta gm1
+   R16), and gm7/gm1 itself spans 1.87 (ff_hot) to 2.24 (ss_cold). Attempt 4 leaves the zero at 1.18
+   to 1.79 times the gain-1 crossover, while the kept M16 puts it at 1.08 (ss) to 1.42 (ff) and meets
+   zero_over_ugf at every corner. gm7 R16 will track only once o1 is set against a copy of M7 at the
+   output's VDS and the tail stops moving the stage-1 CM loop's current. Not fixed yet.
+
+Output CM after reset misses vcm by up to 37 mV (D5, D6)
+   ``cmstart`` at ff read 37.3 mV at the fourth p2 after reset against 20 mV. The settled output CM
+   of the switched-capacitor CMFB lies as far from vcm as vcmfb lies from vbc, and ``ota_op`` read
+   that offset (vocm_mv - vcm_mv) from -2.6 mV (ff_hot) to 15.0 mV (ss_cold). The replica M32 sees
+   n12 where M7 sees o1, and the o1 offset of the entry above moves the two apart. M32 now has two
+   fingers of 11.7 um instead of one of 20 um, so its narrow-width offset, which is largest when cold,
+   cancels o1's, and the offset reads -3.9 (ff_hot) to 4.9 mV (ff). The refresh capacitors went from
+   45 to 90 fF, which removes about a fifth of the remaining error each period instead of 14%.
