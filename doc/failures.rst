@@ -261,3 +261,5 @@ Output CM after reset misses vcm by up to 37 mV (D5, D6)
    fingers of 11.7 um instead of one of 20 um, so its narrow-width offset, which is largest when cold,
    cancels o1's, and the offset reads -3.9 (ff_hot) to 4.9 mV (ff). The refresh capacitors went from
    45 to 90 fF, which removes about a fifth of the remaining error each period instead of 14%.
+   ``cmstart`` then read 10.2 mV at ff, 5.7 mV at ff_hot, 5.1 mV at tt, 4.6 mV at ss_cold and 1.5 mV
+   at ss, the same from either start.
