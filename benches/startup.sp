@@ -34,9 +34,9 @@ xload_d vddl_d vbp_d vbn_d vbr_d vbc_d biasload
 xload_r vddl_r vbp_r vbn_r vbr_r vbc_r biasload
 
 * ID13 sense: a copy of M31 on vbp carries ID30 = ID13/2
-xsense_d sense_d vbp_d vddl_d vddl_d sg13_lv_pmos w=4u l=0.5u
+xsense_d sense_d vbp_d vddl_d vddl_d sg13_lv_pmos w=8u l=0.5u
 vsense_d sense_d 0 {vdd/2}
-xsense_r sense_r vbp_r vddl_r vddl_r sg13_lv_pmos w=4u l=0.5u
+xsense_r sense_r vbp_r vddl_r vddl_r sg13_lv_pmos w=8u l=0.5u
 vsense_r sense_r 0 {vdd/2}
 
 * leg replica: a copy of M22 on the kick node carries what the leg would from pg
@@ -84,13 +84,14 @@ foreach copy d r
   end
 
   * final current window
-  * The five corners read 74 to 106 uA on the schematic, so 60 to 130 uA leaves about 20% for the
-  * extracted cell. A dead bias reads nA, a leg left on 366 uA, half of RB 236 uA (all at tt).
+  * The five corners read 105 to 152 uA on the schematic and the extracted bias 8% more at tt, so
+  * 80 to 190 uA leaves about 20% beyond both. A dead bias reads nA, a leg left on 501 uA and half
+  * of RB 330 uA (both at tt).
   let ibias_ua = ifinal * 1e6
-  if ibias_ua < 60
+  if ibias_ua < 80
     let t_copy = 1000
   end
-  if ibias_ua > 130
+  if ibias_ua > 190
     let t_copy = 1000
   end
 

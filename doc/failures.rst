@@ -290,3 +290,14 @@ Output CM after reset misses vcm by up to 37 mV (D5, D6)
    45 to 90 fF, which removes about a fifth of the remaining error each period instead of 14%.
    ``cmstart`` then read 10.2 mV at ff, 5.7 mV at ff_hot, 5.1 mV at tt, 4.6 mV at ss_cold and 1.5 mV
    at ss, the same from either start.
+
+Start-up window left behind by the reference legs
+   After the OTA's redesign the bias's reference legs draw more (vbp at half M9's density, the vbc
+   replica of stage 2), so the bias alone drew 105 to 152 uA on the schematic and 154 uA extracted
+   at tt, and ``startup`` failed its 60 to 130 uA window at every corner but ss_cold, with the
+   circuit working. The ID13 sense copy was also still the old 4 um M31, reading ID13 at half. The
+   window is now 80 to 190 uA and the sense copy follows M31 (8 um). A leg held on (M21's gate on
+   vss) reads 501 uA and half of RB 330 uA at tt, both failing, and the extracted bias reads
+   0.025 us with the leg at 0.0006% of ID13 (``signoff sim signoff/pga.toml startup --corner tt
+   --at ramp_us=100``).
+
