@@ -181,7 +181,7 @@ Output CM after reset (D5)
 Loop sign read in a leakage lead
    At ff_hot, gain 1, the differential return ratio read +60 deg at 1 kHz, because leakage of the
    summing nodes at 85 C puts a high-pass corner near 2 kHz, and the sign check failed a loop that is
-   negative (-0.1 deg where |T| peaks, 92 deg margin). The sign is now read where |T| peaks.
+   negative (-0.1 deg where the magnitude of T peaks, 92 deg margin). The sign is now read at that peak.
 
 Noise counts the off switches' kT/C at hot corners
    Held at the circuit's own operating point, noise_g8 reads 102.5 uV at tt, 172.8 uV at ff and
