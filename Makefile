@@ -80,19 +80,21 @@ model-check sweep-thd:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 # Each block's shortest bench at the crossing corners, once, outside CI
+# Every run goes on after a missed row, so that the record holds every crossing, and the target
+# fails at the end if any run missed.
 CROSSINGS := ff_hot_high tt_hot ss_cold_high ss_hot_bcs ff_hot_bcs ff_cold_wcs tt_wcs tt_bcs
 crossings: all
-	@for corner in $(CROSSINGS); do \
+	@status=0; for corner in $(CROSSINGS); do \
 	  echo "== crossing $$corner"; \
 	  signoff sim signoff/crossings.toml sampler_ron cmfb_block ctrl_gates ota_loop -j 4 \
-	    --corner $$corner --out build/crossings/$$corner/blocks || exit 1; \
+	    --corner $$corner --out build/crossings/$$corner/blocks || status=1; \
 	  signoff sim signoff/crossings.toml ota_op --schematic --corner $$corner \
-	    --out build/crossings/$$corner/ota_op || exit 1; \
+	    --out build/crossings/$$corner/ota_op || status=1; \
 	  signoff sim signoff/crossings.toml startup --corner $$corner --at ramp_us=1 \
-	    --out build/crossings/$$corner/startup || exit 1; \
+	    --out build/crossings/$$corner/startup || status=1; \
 	  signoff sim signoff/crossings.toml func --corner $$corner --at gain=8 \
-	    --out build/crossings/$$corner/func || exit 1; \
-	done
+	    --out build/crossings/$$corner/func || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build spec

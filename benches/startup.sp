@@ -84,14 +84,14 @@ foreach copy d r
   end
 
   * final current window
-  * The five corners read 105 to 152 uA on the schematic and the extracted bias 8% more at tt, so
-  * 80 to 190 uA leaves about 20% beyond both. A dead bias reads nA, a leg left on 501 uA and half
-  * of RB 330 uA (both at tt).
+  * The five corners read 105 to 152 uA on the schematic, the extracted bias 8% more at tt, and ff
+  * at 1.32 V and 85 C reads 206 uA, so 80 to 260 uA leaves room beyond each. A dead bias reads nA,
+  * a leg left on 501 uA and half of RB 330 uA (both at tt).
   let ibias_ua = ifinal * 1e6
   if ibias_ua < 80
     let t_copy = 1000
   end
-  if ibias_ua > 190
+  if ibias_ua > 260
     let t_copy = 1000
   end
 
