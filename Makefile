@@ -59,7 +59,7 @@ test: all
 # Drawn cells: Magic on the kit's generators, then EXTBlock over the poly resistors
 layout: build/gds/bias.gds build/gds/ota.gds
 
-build/gds/%_magic.gds: layout/%.tcl build/netlist/%.spice
+build/gds/%_magic.gds: layout/%.tcl layout/cells.tcl build/netlist/%.spice
 	@mkdir -p build/gds
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >build/gds/$*_magic.log 2>&1
