@@ -13,10 +13,10 @@ set stub_half 0.1
 set device_gap 1.2
 set left 6.0
 
-# Each track runs to the farthest stripe of its own channel, or with net to that of any channel
+# Run each track as far as its own channel's stripes (channel) or the net's in any channel (net)
 set track_reach channel
 
-# Devices drawn as a part of a netlist device, as {device share}, share whole, half or finger
+# Map a drawn device to the netlist device it is sized from, with its share (whole, half or finger)
 set parts {}
 
 # Read every device's sizes from the netlist
@@ -362,7 +362,7 @@ proc label_trunks {nets ports} {
     set index 1
     foreach net $nets {
         if {![dict exists $trunk_x $net]} {
-            error "layout: net $net has no trunk"
+            error "layout: $net has no trunk"
         }
         set trunk [dict get $trunk_x $net]
         set top [dict get $trunk_high $net]
