@@ -301,3 +301,13 @@ Start-up window left behind by the reference legs
    0.025 us with the leg at 0.0006% of ID13 (``signoff sim signoff/pga.toml startup --corner tt
    --at ramp_us=100``).
 
+
+Output CM off by 40 to 60 mV on the extracted bias
+   The first whole run with both cells drawn missed vocm_err at every corner and gain (38.5 to
+   59.6 mV, worst ss_cold gain 2) and cm_start (53 to 92 mV), while the schematic read 1.5 to
+   10 mV. The bias layout drew the vbc replica M32 as one 23.4 um finger and M37 as four fingers,
+   where the schematic has two and one. LVS merges fingers, so it passed, but the replica's trim
+   rests on the current of its finger width, so vbc moved. The layout now takes the schematic's
+   finger counts and stops on any other. func at gain 8 then read 3.7 mV at ss_cold, 3.9 mV at tt
+   and 7.4 mV at ff on the extracted cells (``signoff sim signoff/pga.toml func --corner C --at
+   gain=8``), and ``signoff run signoff/bias.toml`` passed.

@@ -25,9 +25,9 @@ set rows {
         M12  nmos 1 {n12 vss} n12
         M18  nmos 1 {vbr n12} vbr
         M30  nmos 1 {vbp vss} n13
-        M32  nmos 1 {vbc vss} n12
+        M32  nmos 2 {vbc vss} n12
         M35  nmos 1 {vbn vss} vbn
-        M37  nmos 4 {vcmi vss} vcmi
+        M37  nmos 1 {vcmi vss} vcmi
         M21  nmos 1 {kick vss} n13
         M22  nmos 1 {pg vss} kick
     }
@@ -86,6 +86,12 @@ proc place_device {row device x y} {
         return [list $x2 $y2]
     }
 
+    # Stop on a finger count that differs from the schematic's
+    # LVS merges fingers, so it would pass a device whose finger width, and with it its current at
+    # a given gate voltage, is not the one simulated.
+    if {$fingers != [fingers $name]} {
+        error "layout: $name has $fingers fingers here and [fingers $name] in the netlist"
+    }
     set finger_width [expr {[size $name w] / $fingers}]
     set contact [expr {$finger_width >= 0.3}]
     lassign [transistor $name $type $finger_width [size $name l] $fingers $contact \

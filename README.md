@@ -30,63 +30,14 @@ logic registers the gain code and gates the phases onto the switches.
 
 ## Results
 
-The table is `spec/table.md` of the CI run of 2026-12-25 on commit d612a00 (`make test`, signoff
-1.6c, at the corners tt, ss, ss_cold and ff of the locked limits, gain error at gain 8 with ten
-mismatch samples at each). Every figure comes from the schematic: no block is drawn yet, so the rows
-that name the extracted OTA ran on its schematic, and that stands in `signoff/pending`. The rows with
-no figure are those of parts not built yet (the model, the logic's bench and flow, the layouts). The
-noise row has little margin at ff, 99.2 uV against 100 uV. The rows below the locked ones are the
-project's own. The run notes that the first operating point of `gainerr`, in reset with every
-switch open and the capacitor plates floating, converged only by ngspice's transient fallback; its
-figures come from the fourth and fifth periods.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Gain error (slope of a positive and a negative input) of the whole PGA at 2 MS/s, each gain, typical corner | at most 1 | 0.38687 | % | tt gain=8 | 0.1065 | 0.38687 | met on the schematic |
-| Gain error (slope of a positive and a negative input) of the whole PGA at 2 MS/s, each gain | at most 1 | 0.71163 | % | ss gain=8 | 0.01717 | 0.71163 | met on the schematic |
-| Supply power of the whole PGA at 2 MS/s | at most 2.4 | 1.2465 | mW | tt gain=8 | 1.2465 | 1.2465 | met on the schematic |
-| Settling of a 1 V differential step to within 1 mV, gain 8 | at most 150 | 112.38 | ns | ss | 66.342 | 112.38 | met on the schematic |
-| Differential phase margin, gain 1, tt | at least 60 | 89.367 | deg | tt gain=1 | 89.367 | 89.367 | met on the schematic |
-| Differential phase margin, gain 1, ss | at least 60 | 92.189 | deg | ss gain=1 | 92.189 | 92.189 | met on the schematic |
-| Differential phase margin, gain 1, ss_cold | at least 60 | 92.111 | deg | ss_cold gain=1 | 92.111 | 92.111 | met on the schematic |
-| Differential phase margin, gain 1, ff | at least 60 | 87.746 | deg | ff gain=1 | 87.746 | 87.746 | met on the schematic |
-| Differential phase margin, gain 2, tt | at least 60 | 89.903 | deg | tt gain=2 | 89.903 | 89.903 | met on the schematic |
-| Differential phase margin, gain 2, ss | at least 60 | 91.966 | deg | ss gain=2 | 91.966 | 91.966 | met on the schematic |
-| Differential phase margin, gain 2, ss_cold | at least 60 | 91.99 | deg | ss_cold gain=2 | 91.99 | 91.99 | met on the schematic |
-| Differential phase margin, gain 2, ff | at least 60 | 88.134 | deg | ff gain=2 | 88.134 | 88.134 | met on the schematic |
-| Differential phase margin, gain 4, tt | at least 60 | 90.039 | deg | tt gain=4 | 90.039 | 90.039 | met on the schematic |
-| Differential phase margin, gain 4, ss | at least 60 | 91.456 | deg | ss gain=4 | 91.456 | 91.456 | met on the schematic |
-| Differential phase margin, gain 4, ss_cold | at least 60 | 91.293 | deg | ss_cold gain=4 | 91.293 | 91.293 | met on the schematic |
-| Differential phase margin, gain 4, ff | at least 60 | 88.618 | deg | ff gain=4 | 88.618 | 88.618 | met on the schematic |
-| Differential phase margin, gain 8, tt | at least 60 | 89.98 | deg | tt gain=8 | 89.98 | 89.98 | met on the schematic |
-| Differential phase margin, gain 8, ss | at least 60 | 90.996 | deg | ss gain=8 | 90.996 | 90.996 | met on the schematic |
-| Differential phase margin, gain 8, ss_cold | at least 60 | 90.646 | deg | ss_cold gain=8 | 90.646 | 90.646 | met on the schematic |
-| Differential phase margin, gain 8, ff | at least 60 | 89.012 | deg | ff gain=8 | 89.012 | 89.012 | met on the schematic |
-| Lowest common-mode loop phase margin (CMFB in both phases, any local CM loop) | at least 50 | 85.067 | deg | ss_cold gain=1 | 85.067 | 98.636 | met on the schematic |
-| THD at gain 4, 1.2 Vpp differential output, 64-sample transistor record | at most -60 | -78.534 | dBc | ss | -91.936 | -78.534 | met on the schematic |
-| Magnitude of the gain error (slope) at gain 8 under mismatch | at most 1 | 0.78701 | % | ss sample 8 | 0.008114 | 0.78701 | met on the schematic |
-| Input-referred noise at gain 8 and 85 C, estimated from .noise plus kT/C | at most 100 | 99.237 | uV | ff temp=85 | 88.328 | 99.237 | met on the schematic |
-| Bias settled within 1% after the supply ramp ends, start-up leg off | at most 10 | 0 | us | tt ramp_us=1 | 0 | 0 | met on the schematic |
-| Model against transistors, settled output at gain 8 | at most 1 |  | mV |  |  |  | not measured |
-| THD at gain 8 from a 4096-sample model record | at most -70 |  | dBc |  |  |  | not measured (stretch) |
-| SNDR at gain 8 from a 4096-sample model record | at least 62 |  | dB |  |  |  | not measured (stretch) |
-| Failures in the self-checking logic bench | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing, antenna and unrouted-net violations | at most 0 |  |  |  |  |  | not measured |
-| OTA layout area | no limit |  | um2 |  |  |  | not measured (stretch) |
-| Bias layout area | no limit |  | um2 |  |  |  | not measured (stretch) |
-| Fall of the output CM per volt of vcmfb, so the passive SC CMFB closes a negative loop | at least 1 | 11.583 | V/V | ss | 11.583 | 13.514 | met on the schematic |
-| Worst mid-rail switch on-resistance times its capacitance, per unit | at most 2 | 0.66609 | ns | ss_cold | 0.15711 | 0.66609 | met on the schematic |
-| Spread of the input switch's on-resistance times Cs over the signal range | at most 0.2 | 0.12967 | ns | ss_cold | 0.010146 | 0.12967 | met on the schematic |
-| Control outputs of the gate netlist that differ from the phase table | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+RESULTS_PLACEHOLDER
 
 ## Use
 
-You need ngspice, xschem, Yosys, Tcl with tcllib, the IHP SG13G2 kit under `PDK_ROOT` and the
-sign-off command `signoff`. The last line that `signoff run` prints decides: only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
+You need ngspice, xschem, Yosys, Magic, KLayout's Python module, Tcl with tcllib, the IHP SG13G2 kit
+under `PDK_ROOT` and the sign-off command `signoff`. The last line that `signoff run` prints decides:
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in
+`signoff/pending`.
 
 ```
 make bench CORNER=ss GAIN=8   # steps the output by 1 V differential and prints the settling
@@ -94,9 +45,17 @@ make test                     # unit tests, then signoff run on every configurat
 ```
 
 `make loop GAIN=1` prints the differential and common-mode phase margins by return ratio. `make
-netlist` and `make logic` write the leaf cells' netlists and the logic's gate netlist under `build/`.
-`make layout`, `make model-check` and `make sweep-thd` stop with a message, because those parts are not
-built yet.
+netlist` and `make logic` write the leaf cells' netlists and the logic's gate netlist under `build/`,
+and `make layout` draws the OTA and the bias into `build/gds/`. `make crossings` runs each block's
+shortest bench at the corners where the ranges cross (see the crossings record in `doc/`). `make
+model-check` and `make sweep-thd` stop with a message, because those parts are not built yet.
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| signoff/pga.toml | models | every row of the specification, on the whole PGA with the OTA and bias extracted |
+| signoff/ota.toml | analog | the drawn OTA: DRC, LVS, its gain-1 margin extracted, LU.b |
+| signoff/bias.toml | analog | the drawn bias: DRC, LVS, its start-up extracted, LU.b, two planted faults |
+| signoff/schematic.toml | models | device operating points that need the schematic's device names (saturation margins, Veff16, gm7 R16, the zero against the crossover) |
 
 ## Pins
 
@@ -109,7 +68,7 @@ built yet.
 | p1, p2 | input | non-overlapping phases at 2 MS/s, about 235 ns wide with 5 ns or more between them |
 | p1e, p2e | input | copies of p1 and p2 whose falling edges lead by about 3 ns |
 | g1, g0 | input | gain code, registered on the falling edge of p2 |
-| rst_n | input | reset, active low; clears the code to gain 1 and holds every switch open but the output short and the summing-node reset |
+| rst_n | input | reset, active low; clears the code to gain 1, opens the input switches, and closes the summing-node reset, the output short, both CMFB switch sets (vcmfb joined to vbc) and Cf's plate switches (outputs held at vcm), so the output CM starts settled |
 
 | g1 g0 | Gain | Capacitor groups | Cs per side |
 |---|---|---|---|
@@ -123,10 +82,11 @@ built yet.
 | Folder | Contents |
 |---|---|
 | xschem | leaf cells (bias, ota, cmfb, sampler) with the Tcl scripts that type them out |
+| layout | Magic Tcl scripts that draw the OTA and the bias on the kit's generators, their shared part, the EXTBlock step and the picture script |
 | spice | the hand-written top level |
 | rtl, logic | pga_ctrl in SystemVerilog, its synthesis script and the script that writes its SPICE netlist |
 | benches | ngspice testbenches, one for each row, and block benches |
-| tools | the THD spectrum, the open-loop netlist for the loop and noise benches, the bench timer |
+| tools | the THD spectrum, the open-loop netlist for the loop and noise benches, the LU.b measurement, the bench timer |
 | tests | unit tests (`tclsh tests/all.tcl`) and their cases |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design review, design failures, CI time |
+| signoff | the sign-off configurations, the locked limits, the crossing corners and the pending list |
+| doc | design review, design failures, crossings, CI time, layout pictures |
