@@ -1,13 +1,17 @@
 CI time
 =======
 
-Every transient bench simulates the whole PGA on transistors, the logic included, with one ngspice
-thread a run. signoff runs the simulations side by side on all the machine's cores.
+Every transient bench simulates the whole PGA on transistors, with the OTA and the bias extracted
+and the logic on the kit's cells, one ngspice thread a run. signoff runs the simulations side by
+side on all the machine's cores.
 
-In the CI run of 2026-12-25 on commit d612a00, on eight cores with eight simulations sharing them,
-the ``func`` runs at the typical corner took 111 to 122 s for 14 clock periods of 500 ns. The whole
-circuit therefore costs about 8 s of one core for each simulated clock period at tt. The ``thd``
-runs, 67 periods each, took 662 to 703 s, about 10 s a period.
+In the CI run of 2026-12-25 on commit 7ae16dd, on eight cores, the whole of CI took 2,326 s. That is
+past the 30-minute aim, and part of it is not the project's own load: ``make crossings`` ran beside
+it at a lower priority for most of its length. The PGA's spec check took 1,979 s of wall time for
+15,626 s of simulation, its three planted faults 219 s more, and the drawn OTA and bias, with DRC,
+LVS, extraction and their own rows and faults, a few minutes before it. The first CI run with five
+corners, the same day on the commit before the bias's finger fix, spent 1,960 s in the PGA's spec
+check under the same shared load.
 
 .. list-table:: Wall time of each bench in that run, summed over its runs
    :header-rows: 1
@@ -16,38 +20,40 @@ runs, 67 periods each, took 662 to 703 s, about 10 s a period.
      - Runs
      - Seconds
    * - gainerr
-     - 40
-     - 3,037
+     - 50
+     - 4,256
    * - thd
-     - 4
-     - 2,695
-   * - func
-     - 16
-     - 1,752
+     - 5
+     - 3,785
    * - loop
-     - 16
-     - 816
+     - 20
+     - 2,646
+   * - func
+     - 20
+     - 2,489
+   * - cmstart
+     - 10
+     - 855
    * - noise
-     - 4
-     - 326
+     - 5
+     - 653
    * - ctrl_gates
-     - 4
-     - 326
+     - 5
+     - 389
    * - settle
-     - 4
-     - 205
+     - 5
+     - 300
    * - sampler_ron
-     - 4
-     - 96
+     - 5
+     - 129
    * - startup
-     - 8
-     - 39
+     - 10
+     - 111
    * - vcmfb_sweep
-     - 4
-     - 3
+     - 5
+     - 13
 
-The spec check took 1,198 s of wall time for 9,295 s of simulation, the planted fault 85 s more, and
-the whole of CI 1,285 s, within the 30-minute aim. On a machine with two cores the same run would take
-about four times as long. The benches other than ``func`` start from an operating point with the
-registers reset, not from a supply ramp, so none of them pays for the CMFB's warm-up. CI prints this
-table for every run (``tools/bench_times.tcl``).
+Against the first landing, the fifth corner ff_hot adds a quarter to every bench, ``gainerr`` runs 50
+samples instead of 40, and the loop and noise benches now start with a six-period transient that
+finds the levels they hold, so a loop run costs about 130 s instead of 50 s. ``cmstart`` is new. No
+bench was shortened to fit the aim. CI prints this table for every run (``tools/bench_times.tcl``).

@@ -214,6 +214,8 @@ Tail headroom at ss with low passives (crossing)
    the tail rises with both thresholds at ss, and the low passives raise every current. Lowering vcmi
    moves the shortage to M1 at ff_hot (79 mV today). A vcmi set one replica VSG1 and a fixed multiple
    of the bias overdrive below vdd would hold M5's room at every corner. Not fixed yet.
+   ``make crossings`` on 7ae16dd reads the same 7.6 mV with a gain error of 0.48% there, and lists
+   the case in ``signoff/pending`` (see :doc:`crossings`).
 
 Noise above 90 uV at the low-capacitance corners
    ``noise`` reads 93.4 uV at ss_cold and 96.6 uV at ff (85 C, bcs), against 84 to 88 uV at the
@@ -221,6 +223,10 @@ Noise above 90 uV at the low-capacitance corners
    gate tunnelling shot noise integrated from 1 kHz, which grows with the pair's 58 um2 of gate. The
    summing node carries about 600 fF besides Cs and Cf, which sets the sampled term at 70 uV. A smaller
    pair trades the gate noise against flicker noise and gains about 2 uV. Not fixed yet.
+   With the estimate integrated from 100 kHz, the CI run on 7ae16dd reads 90.8 uV at ss_cold with
+   the OTA and bias extracted, and ``signoff sim signoff/pga.toml noise --corner ss_cold --at
+   temp=85 --schematic`` reads 92.9 uV (OTA part 61.5 uV, sampled term 69.7 uV). The 100 uV limit
+   holds; the 90 uV aim is listed in ``signoff/pending``.
 
 gm7 R16 does not track
    ``ota_op`` reads gm7 R16 from 6.12 (ss_cold) to 7.50 (ff), 20% of the mean, so the zero sits at

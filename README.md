@@ -30,7 +30,113 @@ logic registers the gain code and gates the phases onto the switches.
 
 ## Results
 
-RESULTS_PLACEHOLDER
+The tables are `spec/table.md` of each configuration in the CI run of 2026-12-25 on commit 7ae16dd
+(`make test` on a clean clone, signoff 1.6c, 2,326 s), at the five corners of the locked limits (tt,
+ss, ss_cold, ff, ff_hot), gain error at gain 8 with ten mismatch samples at each. The Status column
+says where each figure comes from. In `signoff/pga.toml` the OTA and the bias are extracted from
+their layouts (capacitance only) and the sampler, the CMFB and the logic run from their schematics.
+signoff's own table calls such a row "met on the schematic" because some cells are schematics, so
+the source is written out here. Rows with no figure belong to parts not built yet (the model, the
+logic's bench and flow), and they stand in `signoff/pending`. The rows below the locked ones are
+the project's own.
+
+Noise has the least room. It reads 90.8 uV at ss_cold against its 100 uV limit (92.9 uV there with
+every cell from its schematic), above the 90 uV that the design aims at so that extraction of the
+rest of the PGA can still add summing-node capacitance. The estimate integrates from 100 kHz, because current noise into the summing nodes only
+builds up from reset to the end of p2 (see the design failures). gm7 times R16, the product that the
+nulling scheme means to fix by W/L ratios, still spreads 20.5% across the corners against the
+project's 5% goal, so the zero moves from 1.08 to 1.42 times the gain-1 crossover. That goal is open
+after five recorded attempts. At the crossing corners every block works, and one figure misses its
+row: stage 1's tail keeps 7.6 mV of saturation margin at ss, 1.08 V, 85 C with low passives (see the
+crossings record in `doc/`).
+
+### Whole PGA
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Gain error (slope of a positive and a negative input) of the whole PGA at 2 MS/s, each gain, typical corner | at most 1 | 0.35409 | % | tt gain=8 | 0.13843 | 0.35409 | met, OTA and bias extracted |
+| Gain error (slope of a positive and a negative input) of the whole PGA at 2 MS/s, each gain | at most 1 | 0.47938 | % | ff_hot gain=8 | 0.1143 | 0.47938 | met, OTA and bias extracted |
+| Supply power of the whole PGA at 2 MS/s | at most 2.4 | 1.441 | mW | tt gain=8 | 1.441 | 1.441 | met, OTA and bias extracted |
+| Settling of a 1 V differential step to within 1 mV, gain 8 | at most 150 | 107.94 | ns | ss | 79.328 | 107.94 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, tt | at least 60 | 92.853 | deg | tt gain=1 | 92.853 | 92.853 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, ss | at least 60 | 97.364 | deg | ss gain=1 | 97.364 | 97.364 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, ss_cold | at least 60 | 97.006 | deg | ss_cold gain=1 | 97.006 | 97.006 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, ff | at least 60 | 91.722 | deg | ff gain=1 | 91.722 | 91.722 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, ff_hot | at least 60 | 93.948 | deg | ff_hot gain=1 | 93.948 | 93.948 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, tt | at least 60 | 94.037 | deg | tt gain=2 | 94.037 | 94.037 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, ss | at least 60 | 97.737 | deg | ss gain=2 | 97.737 | 97.737 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, ss_cold | at least 60 | 97.525 | deg | ss_cold gain=2 | 97.525 | 97.525 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, ff | at least 60 | 92.85 | deg | ff gain=2 | 92.85 | 92.85 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, ff_hot | at least 60 | 95.425 | deg | ff_hot gain=2 | 95.425 | 95.425 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, tt | at least 60 | 93.871 | deg | tt gain=4 | 93.871 | 93.871 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, ss | at least 60 | 96.41 | deg | ss gain=4 | 96.41 | 96.41 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, ss_cold | at least 60 | 96.53 | deg | ss_cold gain=4 | 96.53 | 96.53 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, ff | at least 60 | 92.861 | deg | ff gain=4 | 92.861 | 92.861 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, ff_hot | at least 60 | 95.043 | deg | ff_hot gain=4 | 95.043 | 95.043 | met, OTA and bias extracted |
+| Differential phase margin, gain 8, tt | at least 60 | 92.917 | deg | tt gain=8 | 92.917 | 92.917 | met, OTA and bias extracted |
+| Differential phase margin, gain 8, ss | at least 60 | 94.508 | deg | ss gain=8 | 94.508 | 94.508 | met, OTA and bias extracted |
+| Differential phase margin, gain 8, ss_cold | at least 60 | 94.666 | deg | ss_cold gain=8 | 94.666 | 94.666 | met, OTA and bias extracted |
+| Differential phase margin, gain 8, ff | at least 60 | 92.181 | deg | ff gain=8 | 92.181 | 92.181 | met, OTA and bias extracted |
+| Differential phase margin, gain 8, ff_hot | at least 60 | 93.729 | deg | ff_hot gain=8 | 93.729 | 93.729 | met, OTA and bias extracted |
+| Lowest common-mode loop phase margin (CMFB in both phases, any local CM loop) | at least 50 | 78.047 | deg | ss_cold gain=1 | 78.047 | 92.636 | met, OTA and bias extracted |
+| THD at gain 4, 1.2 Vpp differential output, 64-sample transistor record | at most -60 | -81.315 | dBc | ff_hot | -85.411 | -81.315 | met, OTA and bias extracted |
+| Magnitude of the gain error (slope) at gain 8 under mismatch | at most 1 | 0.56037 | % | ff_hot sample 7 | 0.21134 | 0.56037 | met, OTA and bias extracted |
+| Input-referred noise at gain 8 and 85 C, estimated from .noise plus kT/C | at most 100 | 90.761 | uV | ss_cold temp=85 | 79.863 | 90.761 | met, OTA and bias extracted |
+| Bias settled within 1% after the supply ramp ends, start-up leg off | at most 10 | 0.028889 | us | ss ramp_us=1 | 0.021826 | 0.028889 | met, OTA and bias extracted |
+| Model against transistors, settled output at gain 8 | at most 1 |  | mV |  |  |  | not measured |
+| THD at gain 8 from a 4096-sample model record | at most -70 |  | dBc |  |  |  | not measured (stretch) |
+| SNDR at gain 8 from a 4096-sample model record | at least 62 |  | dB |  |  |  | not measured (stretch) |
+| Failures in the self-checking logic bench | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing, antenna and unrouted-net violations | at most 0 |  |  |  |  |  | not measured |
+| OTA layout area | no limit | 17653 | um2 | the bounding box of ota | 17653 | 17653 | measured (stretch), OTA and bias extracted |
+| Bias layout area | no limit | 4734.2 | um2 | the bounding box of bias | 4734.2 | 4734.2 | measured (stretch), OTA and bias extracted |
+| Fall of the output CM per volt of vcmfb, so the passive SC CMFB closes a negative loop | at least 1 | 9.8171 | V/V | ss | 9.8171 | 11.283 | met, OTA and bias extracted |
+| Worst mid-rail switch on-resistance times its capacitance, per unit | at most 2 | 0.66609 | ns | ss_cold | 0.15711 | 0.66609 | met, OTA and bias extracted |
+| Spread of the input switch's on-resistance times Cs over the signal range | at most 0.2 | 0.12967 | ns | ss_cold | 0.010146 | 0.12967 | met, OTA and bias extracted |
+| Distance of the output CM from vcm at the end of p2 | at most 20 | 7.3841 | mV | ff gain=8 | 0.6715 | 7.3841 | met, OTA and bias extracted |
+| Control outputs of the gate netlist that differ from the phase table | at most 0 | 0 |  | tt | 0 | 0 | met, OTA and bias extracted |
+| Held operating point of the loop bench against a transient of the same circuit (summing-node CM, vcmfb, output CM) | at most 10 | 0.030412 | mV | ff_hot gain=8 | 0.0017234 | 0.030412 | met, OTA and bias extracted |
+| Held operating point of the noise bench against a transient of the same circuit (summing-node CM, vcmfb, output CM) | at most 10 | 0.039007 | mV | ff temp=85 | 0.0068467 | 0.039007 | met, OTA and bias extracted |
+| Output CM against vcm from the fourth p2 after reset, gain 8, vcmfb starting at 0 V (start 0) or vdd (start 1) | at most 20 | 10.008 | mV | ff start=0 | 1.3958 | 10.008 | met, OTA and bias extracted |
+
+Spread of the differential margin across the five corners: 5.64 deg at gain 1, 4.89 at gain 2,
+3.67 at gain 4 and 2.48 at gain 8 (each at most 8). The planted faults (a feedback capacitor one unit
+off, the start-up device's drain on n13, M16's gate on vbn in schematic and layout) were each caught.
+
+### Drawn OTA and bias
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Differential phase margin of the OTA alone at gain 1, its capacitor network and loads around it | at least 60 | 92.598 | deg | ss_cold | 92.598 | 94.667 | met, extracted |
+| OTA layout area | no limit | 17653 | um2 | the bounding box of ota | 17653 | 17653 | measured (stretch), extracted |
+| N+ areas outside NWell with any point beyond 20 um of a substrate tie | at most 0 | 0 |  | tt | 0 | 0 | met, extracted |
+| Farthest point of N+ outside NWell from a substrate tie | no limit | 12.39 | um | tt | 12.39 | 12.39 | measured (stretch), extracted |
+| Bias settled within 1% after the supply ramp ends, start-up leg off | at most 10 | 0.028889 | us | ss ramp_us=1 | 0.021826 | 0.028889 | met, extracted |
+| Bias layout area | no limit | 4734.2 | um2 | the bounding box of bias | 4734.2 | 4734.2 | measured (stretch), extracted |
+| N+ areas outside NWell with any point beyond 20 um of a substrate tie | at most 0 | 0 |  | tt | 0 | 0 | met, extracted |
+| Farthest point of N+ outside NWell from a substrate tie | no limit | 17.63 | um | tt | 17.63 | 17.63 | measured (stretch), extracted |
+
+Both cells have zero DRC errors in the kit's deck and match in LVS. The bias's planted layout fault
+(M22 moved beyond 20 um of every tie) is caught by the project's LU.b row and by the kit's DRC.
+
+![OTA layout](doc/ota_layout.png) ![Bias layout](doc/bias_layout.png)
+
+### Device operating points on the schematic
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Least VDS - VDSsat over stage 1's devices, M6 and M7, gain-1 network | at least 50 | 61.481 | mV | ss | 61.481 | 132.78 | met, schematic |
+| Overdrive of the triode nulling devices M16 | at least 100 | 125.37 | mV | ss_cold | 125.37 | 205.06 | met, schematic |
+| Nulling zero over the unity-gain frequency of the gain-1 loop | at least 1, at most 1.5 | 1.0785 |  | ss | 1.0785 | 1.4203 | met, schematic |
+| gm7 times R16 (above 1 puts the zero in the left half-plane), tt | at least 1 | 7.6715 |  | tt | 7.6715 | 7.6715 | met, schematic |
+| gm7 times R16 (above 1 puts the zero in the left half-plane), ss | at least 1 | 7.0697 |  | ss | 7.0697 | 7.0697 | met, schematic |
+| gm7 times R16 (above 1 puts the zero in the left half-plane), ss_cold | at least 1 | 7.8072 |  | ss_cold | 7.8072 | 7.8072 | met, schematic |
+| gm7 times R16 (above 1 puts the zero in the left half-plane), ff | at least 1 | 8.6557 |  | ff | 8.6557 | 8.6557 | met, schematic |
+| gm7 times R16 (above 1 puts the zero in the left half-plane), ff_hot | at least 1 | 7.4442 |  | ff_hot | 7.4442 | 7.4442 | met, schematic |
+| Spread of gm7 times R16 across the five corners | at most 5 | 20.518 | % |  |  |  | missed, schematic (open) |
 
 ## Use
 
