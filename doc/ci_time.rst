@@ -11,7 +11,8 @@ it at a lower priority for most of its length. The PGA's spec check took 1,979 s
 15,626 s of simulation, its three planted faults 219 s more, and the drawn OTA and bias, with DRC,
 LVS, extraction and their own rows and faults, a few minutes before it. The first CI run with five
 corners, the same day on the commit before the bias's finger fix, spent 1,960 s in the PGA's spec
-check under the same shared load.
+check under the same shared load. A run on the next commit, 422fdea, which changed only documents
+and the pending list, had the machine to itself and took 2,069 s, still past the aim.
 
 .. list-table:: Wall time of each bench in that run, summed over its runs
    :header-rows: 1
