@@ -85,7 +85,8 @@ foreach copy d r
 
   * final current window
   * The five corners read 105 to 152 uA on the schematic, the extracted bias 8% more at tt, and ff
-  * at 1.32 V and 85 C reads 206 uA, so 80 to 260 uA leaves room beyond each. A dead bias reads nA,
+  * at 1.32 V and 85 C reads 194 uA (206 uA before the bias layout took the schematic's fingers),
+  * so 80 to 260 uA leaves room beyond each. A dead bias reads nA,
   * a leg left on 501 uA and half of RB 330 uA (both at tt).
   let ibias_ua = ifinal * 1e6
   if ibias_ua < 80
