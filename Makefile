@@ -56,8 +56,9 @@ test: all
 	  signoff run $$config || exit 1; \
 	done
 
-# Drawn cells: Magic on the kit's generators, then EXTBlock over the poly resistors
-layout: build/gds/bias.gds build/gds/ota.gds
+# Drawn cells: Magic on the kit's generators, then EXTBlock over the poly resistors; the netlists
+# that the benches simulate are signoff's Magic extraction with each device's fingers merged
+layout: build/gds/bias.gds build/gds/ota.gds build/pex/bias.spice build/pex/ota.spice
 
 build/gds/%_magic.gds: layout/%.tcl layout/cells.tcl build/netlist/%.spice
 	@mkdir -p build/gds
@@ -71,6 +72,11 @@ build/gds/bias.gds: build/gds/bias_magic.gds layout/extblock.py
 # The OTA has no poly resistor, so Magic's GDS is used as written
 build/gds/ota.gds: build/gds/ota_magic.gds
 	cp $< $@
+
+build/pex/%.spice: build/gds/%.gds build/netlist/%.spice signoff/%.toml tools/merge_devices.tcl
+	@mkdir -p build/pex
+	signoff extract signoff/$*.toml $*
+	tclsh tools/merge_devices.tcl build/extracted/$*.spice $@
 
 # Pictures of the layouts for the documents, committed beside this rule
 doc/bias_layout.png doc/ota_layout.png: doc/%_layout.png: build/gds/%.gds layout/picture.py

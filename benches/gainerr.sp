@@ -31,7 +31,8 @@ xfix vddb 0 p1s p1es p2s p2es g1s g0s rsts vcms inps inns outp outn
 + p1 p1e p2 p2e g1 g0 rst_n vcm inp inn fixture
 xdut vdd 0 inp inn outp outn vcm p1 p1e p2 p2e g1 g0 rst_n pga
 
-.tran 0.2n 3u 0 1n
+* Largest step 2 ns, as in func: 1 ns moved err_pct by 1e-5 % (tt, sample 1) and took 11% longer
+.tran 0.2n 3u 0 2n
 
 .control
 save v(outp) v(outn) v(inp) v(inn) v(ngain)
