@@ -5,11 +5,11 @@ Every transient bench simulates the whole PGA on transistors, with the OTA and t
 and the logic on the kit's cells, one ngspice thread a run. signoff runs the simulations side by
 side on all the machine's cores.
 
-In the CI run of 2026-12-25 on commit b0309e9, on eight cores with the machine to itself, the whole
-of CI took 3,001 s, far past the 30-minute aim. The PGA's spec check took 1,896 s of wall time for
-14,803 s of simulation, and its planted faults 1,013 s more. The drawn OTA and bias, with DRC, LVS,
-extraction and their own rows and faults, and the schematic's device rows took a few minutes
-besides.
+In the CI run of 2026-12-26 on commit 6640c92, on eight cores with the machine to itself, the whole
+of CI took 1,762 s, within the 30-minute aim. The PGA's spec check took 1,350 s of wall time for
+10,632 s of simulation, and its planted faults 310 s more. Building, the unit tests, the drawn OTA
+and bias with DRC, LVS, extraction and their own rows and faults, and the schematic's device rows
+took the other 100 s or so.
 
 .. list-table:: Wall time of each bench in that run, summed over its runs
    :header-rows: 1
@@ -17,56 +17,82 @@ besides.
    * - Bench
      - Runs
      - Seconds
-   * - gainerr
-     - 50
-     - 3,741
    * - thd
      - 5
-     - 3,291
+     - 2,529
+   * - gainerr
+     - 50
+     - 2,498
    * - loop
      - 20
-     - 2,488
+     - 1,676
    * - func
      - 20
-     - 2,070
+     - 1,576
    * - model
      - 5
-     - 1,066
+     - 754
    * - cmstart
      - 10
-     - 730
+     - 513
    * - noise
      - 5
-     - 560
+     - 362
    * - ctrl_gates
      - 5
-     - 312
+     - 311
    * - settle
      - 5
-     - 276
+     - 193
    * - sampler_ron
      - 5
-     - 106
+     - 93
    * - startup
      - 10
-     - 103
+     - 75
    * - flow
      - 1
-     - 43
-   * - vcmfb_sweep
-     - 5
-     - 9
+     - 42
    * - logic
      - 1
      - 8
+   * - vcmfb_sweep
+     - 5
+     - 2
 
-The spec check is bound by simulation: 14,803 s on eight cores cannot take less than about 1,850 s.
-The faults are the other half of the excess. signoff runs the planted faults side by side but each
-fault's own simulations one after another, so the feedback-capacitor fault on the model's gain error
-reruns the model bench at five corners in a row (1,011 s) while the other faults end within 393 s.
-Against the run of the first five-corner landing (2,069 s on 422fdea), the model bench adds about
-1,070 s of simulation and the model's fault about 800 s of wall time, and the logic bench and the flow
-about a minute. No bench was shortened to fit the aim: the THD record keeps its 64 samples, the gain
-error under mismatch its ten samples at each corner, and a test of the THD bench with a longer
-maximum time step gained only 7%. The aim stays open in ``signoff/pending`` (ci_time). CI prints
-the table above for every run (``tools/bench_times.tcl``).
+How it came down
+----------------
+
+The CI run of 2026-12-25 on commit b0309e9 took 3,001 s: 1,896 s of spec check for 14,803 s of
+simulation, and 1,013 s of faults. Three changes, all in commit 6640c92, brought it to 1,762 s. No
+bench was shortened and no sample, corner or period was dropped: the THD record keeps its 64
+samples, the gain error under mismatch its ten samples at each corner, every bench its transient.
+
+1. **Fingers merged.** Magic writes each finger of a drawn transistor as a device of its own, so the
+   extracted OTA held 185 MOS instances where its schematic holds 22, and ngspice spends nearly all
+   of a time step evaluating devices. The PGA's configuration now simulates signoff's Magic
+   extraction with each device's fingers joined into one instance with a multiplier
+   (``tools/merge_devices.tcl``, run by ``make layout``; signoff checks that this netlist matches the
+   schematic and holds Magic's capacitance). The PGA with its fixture went from 670 to 510 MOS
+   instances, of which the logic's kit cells are now half. The benches of the whole PGA ran 23 to
+   35% faster (func 23%, thd 23%, loop 28%, model 33%, noise 35%). sampler_ron, which holds no drawn
+   cell, also ran 22% faster in this run, so part of that is a difference between the two runs and
+   not the merge; one func run at tt, gain 8, took 66 s merged against 86 s unmerged, the two side
+   by side on an otherwise idle machine, 23% less. Every figure that draws no mismatch moved by at most 0.03 mV
+   (cm_start at tt from vdd: 5.057 to 5.026 mV), 0.001% (func at tt, gain 1) or 0.07 dB (the
+   model's THD at ff_hot). The gain error under mismatch draws other numbers once the devices are
+   fewer, and reads 0.549% at worst against 0.560% before.
+   ``tests/merge_devices.test`` holds the merge to Magic's netlist on the drawn OTA and bias.
+2. **The model's fault at one corner.** signoff runs the planted faults side by side, but each
+   fault's own simulations one after another, so the feedback-capacitor fault on the model's gain
+   error reran the model bench at five corners in a row (1,011 s) while the other faults ended
+   within 393 s. The fault now fails ``model_gain_err_tt``, the same figure at the typical corner
+   alone, as the circuit's fault fails ``func_tt``; ``model_gain_err`` still holds all five corners.
+   The faults took 310 s, bound by the circuit's fault on ``func_tt`` at four gains.
+3. **gainerr's largest step** is 2 ns, as in func, in place of 1 ns: at tt, sample 1, err_pct moved
+   by 1e-5 % and the run took 11% less time.
+
+Two further changes were tried and left out earlier: a 5 ns largest step in the THD bench gained
+only 7%, and ngspice's KLU solver ran func at tt 4% slower than its default sparse solver, since the
+matrix is small and the time goes into the devices. CI prints the table above for every run
+(``tools/bench_times.tcl``).

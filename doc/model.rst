@@ -204,7 +204,8 @@ The model's THD agrees with the transistor record of the THD sweep at gain 8 wit
 settled outputs of five periods only. Its gain error follows ``func`` at gain 8 (0.354% at tt and
 0.479% at ff_hot in the README's CI run). The Icarus step of the tt run, repeated with e doubled,
 read err_mv = 1.58 mV, so the row can fail. The planted feedback-capacitor fault halves the gain and
-fails ``model_gain_err``.
+fails ``model_gain_err_tt``, the same figure's row at the typical corner alone: signoff reruns a
+fault's row at each of its corners one after another, and ``model_gain_err`` still holds all five.
 
 The SNDR stretch row is missed at every corner because the input-referred noise limits it. At 1.2 Vpp
 output the input is 53 mV rms, and 77 uV of noise at tt bounds the SNR at 56.8 dB. The design

@@ -73,30 +73,31 @@ The table lists every row of the specification at the five corners: tt (1.2 V, 2
 ff_hot (1.08 V, 85 C, high passives). The gain error under mismatch uses ten samples at each corner.
 Noise is an estimate from .noise in the amplify phase plus the sampled kT/C, because ngspice has no
 periodic noise analysis. The Status column names where each figure comes from: the whole PGA with
-the OTA and bias extracted from their layouts, the model with parameters drawn from that circuit,
+the OTA and bias extracted from their layouts (Magic's extraction, each device's fingers joined into
+one instance, as the README's Results section says), the model with parameters drawn from that circuit,
 the logic in Icarus or routed by the OpenROAD flow, or the schematic for device operating points.
 
 <!-- results pga -->
-From the CI run of 2026-12-25 on commit b0309e9 (make test on a clean clone with an empty HOME, signoff 1.6c, 3,001 s).
+From the CI run of 2026-12-26 on commit 6640c92 (make test on a clean clone with an empty HOME, signoff 1.6c, 1,762 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain error (slope of a positive and a negative input) of the whole PGA at 2 MS/s, each gain, typical corner | at most 1 | 0.35409 | % | tt gain=8 | 0.13843 | 0.35409 | met, OTA and bias extracted |
-| Gain error (slope of a positive and a negative input) of the whole PGA at 2 MS/s, each gain | at most 1 | 0.47938 | % | ff_hot gain=8 | 0.1143 | 0.47938 | met, OTA and bias extracted |
+| Gain error (slope of a positive and a negative input) of the whole PGA at 2 MS/s, each gain, typical corner | at most 1 | 0.35409 | % | tt gain=8 | 0.13929 | 0.35409 | met, OTA and bias extracted |
+| Gain error (slope of a positive and a negative input) of the whole PGA at 2 MS/s, each gain | at most 1 | 0.47939 | % | ff_hot gain=8 | 0.11495 | 0.47939 | met, OTA and bias extracted |
 | Supply power of the whole PGA at 2 MS/s | at most 2.4 | 1.441 | mW | tt gain=8 | 1.441 | 1.441 | met, OTA and bias extracted |
-| Settling of a 1 V differential step to within 1 mV, gain 8 | at most 150 | 107.94 | ns | ss | 79.328 | 107.94 | met, OTA and bias extracted |
+| Settling of a 1 V differential step to within 1 mV, gain 8 | at most 150 | 107.94 | ns | ss | 79.326 | 107.94 | met, OTA and bias extracted |
 | Differential phase margin, gain 1, tt | at least 60 | 92.853 | deg | tt gain=1 | 92.853 | 92.853 | met, OTA and bias extracted |
-| Differential phase margin, gain 1, ss | at least 60 | 97.364 | deg | ss gain=1 | 97.364 | 97.364 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, ss | at least 60 | 97.363 | deg | ss gain=1 | 97.363 | 97.363 | met, OTA and bias extracted |
 | Differential phase margin, gain 1, ss_cold | at least 60 | 97.006 | deg | ss_cold gain=1 | 97.006 | 97.006 | met, OTA and bias extracted |
 | Differential phase margin, gain 1, ff | at least 60 | 91.722 | deg | ff gain=1 | 91.722 | 91.722 | met, OTA and bias extracted |
 | Differential phase margin, gain 1, ff_hot | at least 60 | 93.948 | deg | ff_hot gain=1 | 93.948 | 93.948 | met, OTA and bias extracted |
 | Differential phase margin, gain 2, tt | at least 60 | 94.037 | deg | tt gain=2 | 94.037 | 94.037 | met, OTA and bias extracted |
 | Differential phase margin, gain 2, ss | at least 60 | 97.737 | deg | ss gain=2 | 97.737 | 97.737 | met, OTA and bias extracted |
 | Differential phase margin, gain 2, ss_cold | at least 60 | 97.525 | deg | ss_cold gain=2 | 97.525 | 97.525 | met, OTA and bias extracted |
-| Differential phase margin, gain 2, ff | at least 60 | 92.85 | deg | ff gain=2 | 92.85 | 92.85 | met, OTA and bias extracted |
-| Differential phase margin, gain 2, ff_hot | at least 60 | 95.425 | deg | ff_hot gain=2 | 95.425 | 95.425 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, ff | at least 60 | 92.849 | deg | ff gain=2 | 92.849 | 92.849 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, ff_hot | at least 60 | 95.424 | deg | ff_hot gain=2 | 95.424 | 95.424 | met, OTA and bias extracted |
 | Differential phase margin, gain 4, tt | at least 60 | 93.871 | deg | tt gain=4 | 93.871 | 93.871 | met, OTA and bias extracted |
-| Differential phase margin, gain 4, ss | at least 60 | 96.41 | deg | ss gain=4 | 96.41 | 96.41 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, ss | at least 60 | 96.409 | deg | ss gain=4 | 96.409 | 96.409 | met, OTA and bias extracted |
 | Differential phase margin, gain 4, ss_cold | at least 60 | 96.53 | deg | ss_cold gain=4 | 96.53 | 96.53 | met, OTA and bias extracted |
 | Differential phase margin, gain 4, ff | at least 60 | 92.861 | deg | ff gain=4 | 92.861 | 92.861 | met, OTA and bias extracted |
 | Differential phase margin, gain 4, ff_hot | at least 60 | 95.043 | deg | ff_hot gain=4 | 95.043 | 95.043 | met, OTA and bias extracted |
@@ -106,12 +107,12 @@ From the CI run of 2026-12-25 on commit b0309e9 (make test on a clean clone with
 | Differential phase margin, gain 8, ff | at least 60 | 92.181 | deg | ff gain=8 | 92.181 | 92.181 | met, OTA and bias extracted |
 | Differential phase margin, gain 8, ff_hot | at least 60 | 93.729 | deg | ff_hot gain=8 | 93.729 | 93.729 | met, OTA and bias extracted |
 | Lowest common-mode loop phase margin (CMFB in both phases, any local CM loop) | at least 50 | 78.047 | deg | ss_cold gain=1 | 78.047 | 92.636 | met, OTA and bias extracted |
-| THD at gain 4, 1.2 Vpp differential output, 64-sample transistor record | at most -60 | -81.315 | dBc | ff_hot | -85.411 | -81.315 | met, OTA and bias extracted |
-| Magnitude of the gain error (slope) at gain 8 under mismatch | at most 1 | 0.56037 | % | ff_hot sample 7 | 0.21134 | 0.56037 | met, OTA and bias extracted |
-| Input-referred noise at gain 8 and 85 C, estimated from .noise plus kT/C | at most 100 | 90.761 | uV | ss_cold temp=85 | 79.863 | 90.761 | met, OTA and bias extracted |
-| Bias settled within 1% after the supply ramp ends, start-up leg off | at most 10 | 0.028889 | us | ss ramp_us=1 | 0.021826 | 0.028889 | met, OTA and bias extracted |
-| Model against transistors, settled output at gain 8 | at most 1 | 0.03695 | mV | ss_cold | 0.0108 | 0.03695 | met, model, parameters from the OTA and bias extracted circuit |
-| THD at gain 8 from a 4096-sample model record | at most -70 | -79.308 | dBc | ff_hot | -84.165 | -79.308 | met (stretch), model, parameters from the OTA and bias extracted circuit |
+| THD at gain 4, 1.2 Vpp differential output, 64-sample transistor record | at most -60 | -81.295 | dBc | ff_hot | -85.452 | -81.295 | met, OTA and bias extracted |
+| Magnitude of the gain error (slope) at gain 8 under mismatch | at most 1 | 0.54924 | % | ff_hot sample 2 | 0.22318 | 0.54924 | met, OTA and bias extracted |
+| Input-referred noise at gain 8 and 85 C, estimated from .noise plus kT/C | at most 100 | 90.761 | uV | ss_cold temp=85 | 79.862 | 90.761 | met, OTA and bias extracted |
+| Bias settled within 1% after the supply ramp ends, start-up leg off | at most 10 | 0.028891 | us | ss ramp_us=1 | 0.021814 | 0.028891 | met, OTA and bias extracted |
+| Model against transistors, settled output at gain 8 | at most 1 | 0.03673 | mV | ss_cold | 0.01079 | 0.03673 | met, model, parameters from the OTA and bias extracted circuit |
+| THD at gain 8 from a 4096-sample model record | at most -70 | -79.239 | dBc | ff_hot | -84.166 | -79.239 | met (stretch), model, parameters from the OTA and bias extracted circuit |
 | SNDR at gain 8 from a 4096-sample model record | at least 62 | 56.235 | dB | ss | 56.235 | 57.491 | missed (stretch), model, parameters from the OTA and bias extracted circuit |
 | Failures in the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met, RTL and gate netlist in Icarus |
 | Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met, RTL and gate netlist in Icarus |
@@ -123,18 +124,19 @@ From the CI run of 2026-12-25 on commit b0309e9 (make test on a clean clone with
 | Fall of the output CM per volt of vcmfb, so the passive SC CMFB closes a negative loop | at least 1 | 9.8171 | V/V | ss | 9.8171 | 11.283 | met, OTA and bias extracted |
 | Worst mid-rail switch on-resistance times its capacitance, per unit | at most 2 | 0.66609 | ns | ss_cold | 0.15711 | 0.66609 | met, OTA and bias extracted |
 | Spread of the input switch's on-resistance times Cs over the signal range | at most 0.2 | 0.12967 | ns | ss_cold | 0.010146 | 0.12967 | met, OTA and bias extracted |
-| Distance of the output CM from vcm at the end of p2 | at most 20 | 7.3841 | mV | ff gain=8 | 0.6715 | 7.3841 | met, OTA and bias extracted |
+| Distance of the output CM from vcm at the end of p2 | at most 20 | 7.3563 | mV | ff gain=8 | 0.68495 | 7.3563 | met, OTA and bias extracted |
 | Control outputs of the gate netlist that differ from the phase table | at most 0 | 0 |  | tt | 0 | 0 | met, OTA and bias extracted |
-| Held operating point of the loop bench against a transient of the same circuit (summing-node CM, vcmfb, output CM) | at most 10 | 0.030412 | mV | ff_hot gain=8 | 0.0017234 | 0.030412 | met, OTA and bias extracted |
-| Held operating point of the noise bench against a transient of the same circuit (summing-node CM, vcmfb, output CM) | at most 10 | 0.039007 | mV | ff temp=85 | 0.0068467 | 0.039007 | met, OTA and bias extracted |
-| Output CM against vcm from the fourth p2 after reset, gain 8, vcmfb starting at 0 V (start 0) or vdd (start 1) | at most 20 | 10.008 | mV | ff start=0 | 1.3958 | 10.008 | met, OTA and bias extracted |
-| Gain error of the real-number model at gain 8, drawn from the transistors | at most 1 | 0.4656 | % | ff_hot | 0.2845 | 0.4656 | met, model, parameters from the OTA and bias extracted circuit |
+| Held operating point of the loop bench against a transient of the same circuit (summing-node CM, vcmfb, output CM) | at most 10 | 0.035973 | mV | ff_hot gain=8 | 0.0012347 | 0.035973 | met, OTA and bias extracted |
+| Held operating point of the noise bench against a transient of the same circuit (summing-node CM, vcmfb, output CM) | at most 10 | 0.044464 | mV | ff temp=85 | 0.0038615 | 0.044464 | met, OTA and bias extracted |
+| Output CM against vcm from the fourth p2 after reset, gain 8, vcmfb starting at 0 V (start 0) or vdd (start 1) | at most 20 | 9.9891 | mV | ff start=0 | 1.4061 | 9.9891 | met, OTA and bias extracted |
+| Gain error of the real-number model at gain 8, drawn from the transistors | at most 1 | 0.46555 | % | ff_hot | 0.2845 | 0.46555 | met, model, parameters from the OTA and bias extracted circuit |
+| Gain error of the real-number model at gain 8, drawn from the transistors, typical corner | at most 1 | 0.34158 | % | tt | 0.34158 | 0.34158 | met, model, parameters from the OTA and bias extracted circuit |
 <!-- end results -->
 
 ### Drawn OTA
 
 <!-- results ota -->
-From the CI run of 2026-12-25 on commit b0309e9 (make test on a clean clone with an empty HOME, signoff 1.6c, 3,001 s).
+From the CI run of 2026-12-26 on commit 6640c92 (make test on a clean clone with an empty HOME, signoff 1.6c, 1,762 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -147,7 +149,7 @@ From the CI run of 2026-12-25 on commit b0309e9 (make test on a clean clone with
 ### Drawn bias
 
 <!-- results bias -->
-From the CI run of 2026-12-25 on commit b0309e9 (make test on a clean clone with an empty HOME, signoff 1.6c, 3,001 s).
+From the CI run of 2026-12-26 on commit 6640c92 (make test on a clean clone with an empty HOME, signoff 1.6c, 1,762 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -160,7 +162,7 @@ From the CI run of 2026-12-25 on commit b0309e9 (make test on a clean clone with
 ### Device operating points
 
 <!-- results schematic -->
-From the CI run of 2026-12-25 on commit b0309e9 (make test on a clean clone with an empty HOME, signoff 1.6c, 3,001 s).
+From the CI run of 2026-12-26 on commit 6640c92 (make test on a clean clone with an empty HOME, signoff 1.6c, 1,762 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
