@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 vss vss 0 0
 
-xbias vdd vss vbp vbn vbr vbc vcmi bias
+xbias vdd vss vbp vbn vbr vbc vcmi vbo bias
 
 * representative mirror loads
 xtail tailload vbp vddl vddl sg13_lv_pmos w=288u l=0.5u ng=36
@@ -30,11 +30,11 @@ echo power_mw = $&power_mw
 
 * needs the schematic: ID13 and the M16 replica
 let id13_ua = @n.xbias.xm13.nsg13_lv_nmos[ids] * 1e6
-let veff18 = v(vbr) - v(xbias.n12) - @n.xbias.xm18.nsg13_lv_nmos[vth]
+let veff18 = v(vbr) - v(vbo) - @n.xbias.xm18.nsg13_lv_nmos[vth]
 let vsd11 = v(vdd) - v(vbr)
 echo id13_ua = $&id13_ua
 echo vbr = $&v(vbr)
-echo vgs7 = $&v(xbias.n12)
+echo vgs7 = $&v(vbo)
 echo veff16 = $&veff18
 echo vsd11 = $&vsd11
 echo vbp = $&v(vbp)

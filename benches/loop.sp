@@ -56,7 +56,7 @@ ilcmp 0 s1p dc 0 ac 0
 
 * Run six periods from reset with every tie let go, and read the levels at the end of the last p2
 * (just before p2e falls) and of the p1 that follows
-save v(sump) v(sumn) v(vcmfb) v(outp) v(outn) v(xfix.ldp) v(xfix.ldn) v(vdd) v(nlocal)
+save v(sump) v(sumn) v(vcmfb) v(outp) v(outn) v(xfix.ldp) v(xfix.ldn) v(vdd) v(nlocal) v(trim)
 tran 0.2n 3.24u 0 1n
 let vdd_level = v(vdd)[0]
 let local_loop = v(nlocal)[0]
@@ -70,6 +70,8 @@ meas tran fb_p1 find v(vcmfb) at=3.233u
 meas tran ocm_p1 find ocm at=3.233u
 meas tran ldp_p1 find v(xfix.ldp) at=3.233u
 meas tran ldn_p1 find v(xfix.ldn) at=3.233u
+meas tran trim_p2 find v(trim) at=2.984u
+meas tran trim_p1 find v(trim) at=3.233u
 let drift = abs(fb_p2 - fb_p2_before) * 1000
 set vdd_value = "$&vdd_level"
 set local_value = "$&local_loop"
@@ -79,6 +81,8 @@ set ocm_p2_value = "$&ocm_p2"
 set fb_p1_value = "$&fb_p1"
 set ocm_p1_value = "$&ocm_p1"
 set drift_value = "$&drift"
+set trim_p2_value = "$&trim_p2"
+set trim_p1_value = "$&trim_p1"
 
 * Hold p2 with the summing nodes and vcmfb tied to their levels and the registers to a run
 alter vp1 dc = 0
@@ -90,14 +94,17 @@ alter vhsum dc = $sum_p2_value
 alter vhfb dc = $fb_p2_value
 alter vhldp dc = $&ldp_p1
 alter vhldn dc = $&ldn_p1
+alter vhtrim dc = $trim_p2_value
 alter lhp 1g
 alter lhn 1g
 alter lhfb 1g
 alter lhldp 1g
 alter lhldn 1g
+alter lhtrim 1g
 alter rhp 1
 alter rhn 1
 alter rhfb 1
+alter rhtrim 1
 alter rset_run 1k
 alter rset_code1 1k
 alter rset_code0 1k
@@ -299,6 +306,7 @@ alter vp2e dc = 0
 alter vhfb dc = $fb_p1_value
 alter rhp 1t
 alter rhn 1t
+alter rhtrim 1t
 alter rhldp 1
 alter rhldn 1
 op
@@ -363,14 +371,75 @@ set pm_cm_p1 = "$&pm"
 set sign_cm_p1 = "$&sign"
 alter @itc[acmag] = 0
 
-* lowest common-mode margin over the CMFB in both phases and stage 1's local loop
+* stage 1's local CM loop, p1, with the CM trim tracking
+if $local_value gt 0.5
+  alter @vlcmn[acmag] = 0.5
+  alter @vlcmp[acmag] = 0.5
+  ac dec 40 1k 10g
+  let tv = -(v(s1n) + v(s1p)) / (v(s1n_o) + v(s1p_o))
+  set tv_plot = "$curplot"
+  alter @vlcmn[acmag] = 0
+  alter @vlcmp[acmag] = 0
+  alter @ilcmn[acmag] = 0.5
+  alter @ilcmp[acmag] = 0.5
+  ac dec 40 1k 10g
+  let icm = i(vlcmn) + i(vlcmp)
+  let ti = -(1 + icm) / icm
+  let t = ({$tv_plot}.tv * ti - 1) / ({$tv_plot}.tv + ti + 2)
+  let tdb = db(t)
+  let tph = cph(t) * 180 / pi
+  let peak = 0
+  let k = 1
+  while k lt length(tdb)
+    if tdb[k] gt tdb[peak]
+      let peak = k
+    end
+    let k = k + 1
+  end
+  let ph_peak = tph[peak]
+  while ph_peak gt 180
+    let ph_peak = ph_peak - 360
+  end
+  while ph_peak le -180
+    let ph_peak = ph_peak + 360
+  end
+  let f_cross = 0
+  let pm = -180
+  let sign = -1
+  if abs(ph_peak) lt 45
+    let sign = 1
+    if tdb[peak] gt 0
+      if vecmin(tdb) lt 0
+        meas ac f_cross when tdb=0 fall=1
+        meas ac ph_cross find tph at=f_cross
+        let pm = 180 + ph_cross
+        while pm gt 180
+          let pm = pm - 360
+        end
+      end
+    end
+  end
+  set ph_peak_lcm_p1 = "$&ph_peak"
+  let t_peak = tdb[peak]
+  set t_peak_lcm_p1 = "$&t_peak"
+  let f_mhz = f_cross / 1e6
+  set f_lcm_p1 = "$&f_mhz"
+  set pm_lcm_p1 = "$&pm"
+  set sign_lcm_p1 = "$&sign"
+  alter @ilcmn[acmag] = 0
+  alter @ilcmp[acmag] = 0
+end
+
+* lowest common-mode margin over the CMFB and stage 1's local loop in both phases
 setplot const
-let margins = vector(3)
+let margins = vector(4)
 let margins[0] = $pm_cm_p2
 let margins[1] = $pm_cm_p1
 let margins[2] = 180
+let margins[3] = 180
 if $local_value gt 0.5
   let margins[2] = $pm_lcm
+  let margins[3] = $pm_lcm_p1
 end
 let pm_cm_deg = vecmin(margins)
 
@@ -416,6 +485,11 @@ if $local_value gt 0.5
   echo "lcm_sign = $sign_lcm"
   echo "ugf_lcm_mhz = $f_lcm"
   echo "pm_lcm = $pm_lcm"
+  echo "t_peak_lcm_p1_db = $t_peak_lcm_p1"
+  echo "ph_peak_lcm_p1 = $ph_peak_lcm_p1"
+  echo "lcm_p1_sign = $sign_lcm_p1"
+  echo "ugf_lcm_p1_mhz = $f_lcm_p1"
+  echo "pm_lcm_p1 = $pm_lcm_p1"
 end
 echo "pm_cm_deg = $&pm_cm_deg"
 .endc

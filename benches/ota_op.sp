@@ -10,8 +10,10 @@ vcm_source vcms 0 {vdd/2}
 rvcm vcms vcm 100
 xdec vcm vss cap_cmim w=81.5u l=81.5u
 
-xbias vdd vss vbp vbn vbr vbc vcmi bias
-xota vdd vss gp gn outp outn vcmfb vbp vbn vbr vbc s1n s1p s1n s1p ota
+xbias vdd vss vbp vbn vbr vbc vcmi vbo bias
+
+* CM trim tracking, as in p1
+xota vdd vss gp gn outp outn vcmfb vbp vbn vbr vbc vbo vdd trim s1n s1p s1n s1p ota
 
 * Tian probes between the network (sump, sumn) and the OTA's inputs (gp, gn)
 vip gp sump dc 0 ac 0
@@ -47,8 +49,8 @@ lcmfb vcmfb ncmfb 1g
 set num_threads=1
 op
 
-* saturation margin of stage 1, M6 and M7
-let margins = vector(20)
+* saturation margin of stage 1 with its CM loops, M6 and M7
+let margins = vector(27)
 let margins[0] = abs(@n.xota.xm5.nsg13_lv_pmos[vds]) - abs(@n.xota.xm5.nsg13_lv_pmos[vdss])
 let margins[1] = abs(@n.xota.xm1.nsg13_lv_pmos[vds]) - abs(@n.xota.xm1.nsg13_lv_pmos[vdss])
 let margins[2] = abs(@n.xota.xm2.nsg13_lv_pmos[vds]) - abs(@n.xota.xm2.nsg13_lv_pmos[vdss])
@@ -69,6 +71,13 @@ let margins[16] = @n.xota.xms2.nsg13_lv_nmos[vds] - @n.xota.xms2.nsg13_lv_nmos[v
 let margins[17] = @n.xota.xmz.nsg13_lv_nmos[vds] - @n.xota.xmz.nsg13_lv_nmos[vdss]
 let margins[18] = @n.xota.xm7p.nsg13_lv_nmos[vds] - @n.xota.xm7p.nsg13_lv_nmos[vdss]
 let margins[19] = @n.xota.xm7n.nsg13_lv_nmos[vds] - @n.xota.xm7n.nsg13_lv_nmos[vdss]
+let margins[20] = @n.xota.xms3.nsg13_lv_nmos[vds] - @n.xota.xms3.nsg13_lv_nmos[vdss]
+let margins[21] = @n.xota.xms4.nsg13_lv_nmos[vds] - @n.xota.xms4.nsg13_lv_nmos[vdss]
+let margins[22] = @n.xota.xmr1.nsg13_lv_nmos[vds] - @n.xota.xmr1.nsg13_lv_nmos[vdss]
+let margins[23] = @n.xota.xmr2.nsg13_lv_nmos[vds] - @n.xota.xmr2.nsg13_lv_nmos[vdss]
+let margins[24] = abs(@n.xota.xmy2.nsg13_lv_pmos[vds]) - abs(@n.xota.xmy2.nsg13_lv_pmos[vdss])
+let margins[25] = abs(@n.xota.xmym2.nsg13_lv_pmos[vds]) - abs(@n.xota.xmym2.nsg13_lv_pmos[vdss])
+let margins[26] = abs(@n.xota.xmtr.nsg13_lv_pmos[vds]) - abs(@n.xota.xmtr.nsg13_lv_pmos[vdss])
 let sat_margin_mv = vecmin(margins) * 1000
 
 * nulling stack: M16's overdrive on both sides, read from its own gate, and M11's room
@@ -79,6 +88,7 @@ let veffs[0] = veff16p
 let veffs[1] = veff16n
 let veff16_mv = 1000 * vecmin(veffs)
 let vsd11_mv = (v(vdd) - v(vbr)) * 1000
+let m11_margin_mv = (abs(@n.xbias.xm11.nsg13_lv_pmos[vds]) - abs(@n.xbias.xm11.nsg13_lv_pmos[vdss])) * 1000
 
 * zero of the nulling device and Cc
 let gm7 = @n.xota.xm7p.nsg13_lv_nmos[gm]
@@ -87,16 +97,21 @@ let cc = @c.xota.xccp.c1[capacitance]
 let gm7_r16 = gm7 * r16
 let fz = 1 / (2 * pi * cc * (r16 - 1 / gm7))
 let o1_mv = v(s1n) * 1000
+let o1_vbo_mv = (v(s1n) - v(vbo)) * 1000
+let id7_id13 = @n.xota.xm7p.nsg13_lv_nmos[ids] / @n.xbias.xm13.nsg13_lv_nmos[ids]
 let vocm_mv = (v(outp) + v(outn)) / 2 * 1000
 let vcm_mv = v(vcm) * 1000
 setplot const
 let sat_margin_mv = op1.sat_margin_mv
 let veff16_mv = op1.veff16_mv
 let vsd11_mv = op1.vsd11_mv
+let m11_margin_mv = op1.m11_margin_mv
 let gm7_r16 = op1.gm7_r16
 let fz = op1.fz
 let cc_ff = op1.cc * 1e15
 let o1_mv = op1.o1_mv
+let o1_vbo_mv = op1.o1_vbo_mv
+let id7_id13 = op1.id7_id13
 let vocm_mv = op1.vocm_mv
 let vcm_mv = op1.vcm_mv
 
@@ -130,6 +145,8 @@ if abs(ac2.ph_low) > 45
 end
 
 echo "o1_mv = $&o1_mv"
+echo "o1_vbo_mv = $&o1_vbo_mv"
+echo "id7_id13 = $&id7_id13"
 echo "vocm_mv = $&vocm_mv"
 echo "vcm_mv = $&vcm_mv"
 echo "cc_ff = $&cc_ff"
@@ -137,6 +154,7 @@ echo "ugf_mhz = $&ugf_mhz"
 echo "sat_margin_mv = $&sat_margin_mv"
 echo "veff16_mv = $&veff16_mv"
 echo "vsd11_mv = $&vsd11_mv"
+echo "m11_margin_mv = $&m11_margin_mv"
 echo "gm7_r16 = $&gm7_r16"
 echo "zero_over_ugf = $&zero_over_ugf"
 .endc

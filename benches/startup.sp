@@ -8,14 +8,14 @@ Bias start-up from the dead state and from a supply ramp
 * dead-state copy
 vdd_d vdd_d 0 {vdd}
 vddl_d vddl_d 0 {vdd}
-xdead vdd_d 0 vbp_d vbn_d vbr_d vbc_d vcmi_d bias
+xdead vdd_d 0 vbp_d vbn_d vbr_d vbc_d vcmi_d vbo_d bias
 .ic v(xdead.n13)=0 v(xdead.pg)={vdd}
 
 * ramp copy
 vdd_r vdd_r 0 pwl(0 0 {ramp_us*1u} {vdd})
 vddl_r vddl_r 0 pwl(0 0 {ramp_us*1u} {vdd})
 vrampend rampend 0 {ramp_us}
-xramp vdd_r 0 vbp_r vbn_r vbr_r vbc_r vcmi_r bias
+xramp vdd_r 0 vbp_r vbn_r vbr_r vbc_r vcmi_r vbo_r bias
 
 * representative mirror loads on each copy
 .subckt biasload vddl vbp vbn vbr vbc

@@ -3,12 +3,13 @@
 .subckt pga vdd vss inp inn outp outn vcm p1 p1e p2 p2e g1 g0 rst_n
 
 * bias and common-mode reference
-xbias vdd vss vbp vbn vbr vbc vcmi bias
+xbias vdd vss vbp vbn vbr vbc vcmi vbo bias
 
 * amplifier; each side's charge enters the input that turns its own output the other way, so the
 * transfer, which inverts, and the amplifier together give a non-inverting PGA. Stage 1's outputs
-* leave the OTA as drains and as the gates they feed (s1n, s1p), joined here.
-xota vdd vss sumn sump outp outn vcmfb vbp vbn vbr vbc s1n s1p s1n s1p ota
+* leave the OTA as drains and as the gates they feed (s1n, s1p), joined here. The OTA's CM trim
+* tracks while the output short (sh) is closed, in p1 and in reset, and holds on trim in p2.
+xota vdd vss sumn sump outp outn vcmfb vbp vbn vbr vbc vbo sh trim s1n s1p s1n s1p ota
 
 * input arrays with their feedback capacitors
 xsamp_p vdd vss inp vcm vcmi sump outp rs sa sb sc sd va vb vc vd eb ec ed fv fo sampler
@@ -28,6 +29,7 @@ cw_outn outn vss 15f
 cw_vcmfb vcmfb vss 5f
 cw_vcmi vcmi vss 10f
 cw_vbc vbc vss 5f
+cw_vbo vbo vss 5f
 
 * estimated wire loads of the switch controls, which run past both arrays
 cw_rs rs vss 10f

@@ -16,7 +16,7 @@ proc write_pga {name ota_line} {
     set channel [open $path w]
     puts $channel "* test top level"
     puts $channel ".subckt pga vdd vss inp inn outp outn vcm"
-    puts $channel "xbias vdd vss vbp vbn vbr vbc vcmi bias"
+    puts $channel "xbias vdd vss vbp vbn vbr vbc vcmi vbo bias"
     puts $channel $ota_line
     puts $channel ".ends pga"
     close $channel
@@ -42,9 +42,13 @@ test thirteen_words {an OTA without the CM pair opens its inputs and vcmfb only}
     open_loop [write_pga a.spice "xota vdd vss sumn sump outp outn vcmfb vbp vbn vbr vbc ota"]
 } -result {0 {xota vdd vss sumn_o sump_o outp outn vcmfb_o vbp vbn vbr vbc ota} {.param local_cm_loop=0}}
 
-test seventeen_words {stage 1's outputs open on their gate side, not at their drains} -body {
-    open_loop [write_pga b.spice "xota vdd vss sumn sump outp outn vcmfb vbp vbn vbr vbc s1n s1p s1n s1p ota"]
-} -result {0 {xota vdd vss sumn_o sump_o outp outn vcmfb_o vbp vbn vbr vbc s1n s1p s1n_o s1p_o ota} {.param local_cm_loop=1}}
+test twenty_words {stage 1's outputs open on their gate side, not at their drains} -body {
+    open_loop [write_pga b.spice "xota vdd vss sumn sump outp outn vcmfb vbp vbn vbr vbc vbo sh trim s1n s1p s1n s1p ota"]
+} -result {0 {xota vdd vss sumn_o sump_o outp outn vcmfb_o vbp vbn vbr vbc vbo sh trim s1n s1p s1n_o s1p_o ota} {.param local_cm_loop=1}}
+
+test seventeen_words {the OTA without vbo and its trim ports fails} -body {
+    open_loop [write_pga f.spice "xota vdd vss sumn sump outp outn vcmfb vbp vbn vbr vbc s1n s1p s1n s1p ota"]
+} -result {1}
 
 test fifteen_words {the former CM sense and gate pair fails} -body {
     open_loop [write_pga c.spice "xota vdd vss sumn sump outp outn vcmfb vbp vbn vbr vbc cml cml ota"]

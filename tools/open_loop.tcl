@@ -38,9 +38,9 @@ foreach line $lines {
     if {[string match -nocase "xota *" $line]} {
         switch [llength $words] {
             13 {set positions {3 4 7}; set local_cm_loop 0}
-            17 {set positions {3 4 7 14 15}; set local_cm_loop 1}
+            20 {set positions {3 4 7 17 18}; set local_cm_loop 1}
             default {
-                puts stderr "open_loop: xota line has [llength $words] words, expected 13 or 17: $line"
+                puts stderr "open_loop: xota line has [llength $words] words, expected 13 or 20: $line"
                 exit 1
             }
         }

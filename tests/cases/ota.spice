@@ -27,11 +27,11 @@ XCt trim vdd cap_cmim w=25.8e-6 l=25.8e-6 m=1
 XM6ap outp vbp vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16 m=1
 XM6bp outp vcmfb vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8 m=1
 XM7p outp o1n vss vss sg13_lv_nmos w=240u l=1u ng=24 m=1
-XM16p ccp vbr o1n vss sg13_lv_nmos w=28.8u l=2u ng=36 m=1
-XCcp outp ccp cap_cmim w=31.6e-6 l=31.6e-6 m=1
+XM16p ccp vbr o1n vss sg13_lv_nmos w=32u l=2u ng=40 m=1
+XCcp outp ccp cap_cmim w=33.7e-6 l=33.7e-6 m=1
 XM6an outn vbp vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16 m=1
 XM6bn outn vcmfb vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8 m=1
 XM7n outn o1p vss vss sg13_lv_nmos w=240u l=1u ng=24 m=1
-XM16n ccn vbr o1p vss sg13_lv_nmos w=28.8u l=2u ng=36 m=1
-XCcn outn ccn cap_cmim w=31.6e-6 l=31.6e-6 m=1
+XM16n ccn vbr o1p vss sg13_lv_nmos w=32u l=2u ng=40 m=1
+XCcn outn ccn cap_cmim w=33.7e-6 l=33.7e-6 m=1
 .ends
