@@ -1,4 +1,4 @@
-# Tests of the leaf schematics against their earlier netlists
+# Tests of the leaf schematics against reference netlists
 
 package require tcltest
 namespace import ::tcltest::*
@@ -55,7 +55,8 @@ proc devices {path} {
 proc compare {cell netlist reference} {
     global setup scratch
     set report [file join $scratch $cell.out]
-    puts "netgen lvs $cell: [file tail $netlist] against [file tail $reference]"
+    set source [file join [file tail [file dirname $reference]] [file tail $reference]]
+    puts "netgen lvs $cell: [file tail $netlist] against $source"
     set log [exec netgen -batch lvs "$netlist $cell" "$reference $cell" $setup $report 2>@1]
     set final [lindex [regexp -inline {Final result:\s*([^\n]*)} $log] 1]
     if {$final ne "Circuits match uniquely."} {
@@ -80,17 +81,24 @@ proc compare {cell netlist reference} {
     return match
 }
 
-# Compare each sheet with its earlier netlist
-foreach cell {ota bias cmfb sampler} {
-    test $cell-matches "xschem/$cell.sch netlists to the same circuit as before" -body {
-        compare $cell [netlist $cell] [file join $root tests fixtures ${cell}_before.spice]
+# Compare each sheet with its reference
+# The OTA and bias are held to their design netlists, written by hand. The CMFB and sampler are
+# held to their netlists from before the sheets were drawn with wires.
+set references [dict create \
+    ota [file join $root tests cases ota.spice] \
+    bias [file join $root tests cases bias.spice] \
+    cmfb [file join $root tests fixtures cmfb_before.spice] \
+    sampler [file join $root tests fixtures sampler_before.spice]]
+dict for {cell reference} $references {
+    test $cell-matches "xschem/$cell.sch netlists to the circuit of [file tail $reference]" -body {
+        compare $cell [netlist $cell] $reference
     } -result match
 }
 
 # Check that a wrong net is caught
 # M22's drain is moved from pg to n13 in a copy of the bias reference.
 test wrong-net-fails "a netlist with one drain on the wrong net does not match" -body {
-    set reference [file join $root tests fixtures bias_before.spice]
+    set reference [file join $root tests cases bias.spice]
     set channel [open $reference]
     set text [read $channel]
     close $channel
@@ -104,7 +112,7 @@ test wrong-net-fails "a netlist with one drain on the wrong net does not match" 
 # Check that a wrong finger count is caught
 # netgen alone passes this one, because M15d is merged with its three parallel copies.
 test wrong-fingers-fail "a netlist with a wrong finger count does not match" -body {
-    set reference [file join $root tests fixtures bias_before.spice]
+    set reference [file join $root tests cases bias.spice]
     set channel [open $reference]
     set text [read $channel]
     close $channel

@@ -5,9 +5,10 @@ V {}
 S {}
 E {}
 T {Bias cell} -250 -800 0 0 0.6 0.6 {}
-T {The NMOS devices follow M13 (5u/1u) and the core PMOS devices follow M9 (8u/0.5u).} -250 -730 0 0 0.25 0.25 {}
-T {Figures in brackets are the tt operating point (1.2 V, 27 C) with the OTA as load, from the circuit of the ota_op testbench on the schematic netlists.} -250 -690 0 0 0.25 0.25 {}
-T {Currents are drain currents and voltages are to vss.} -250 -650 0 0 0.25 0.25 {}
+T {M15a to M15d, M30, M36a and M36b are copies of M13 (5u/1u), and M10 and M34 are copies of M9 (8u/0.5u).} -250 -730 0 0 0.25 0.25 {}
+T {Each PMOS on vbp is a whole number of 16u/0.5u units, and M31, the vbp diode, is one unit.} -250 -690 0 0 0.25 0.25 {}
+T {Figures in brackets are the tt operating point (1.2 V, 27 C) with the OTA as load, from the circuit of the ota_op testbench on the schematic netlists.} -250 -650 0 0 0.25 0.25 {}
+T {Currents are drain currents and voltages are to vss.} -250 -610 0 0 0.25 0.25 {}
 T {matches M9
 [15.4 uA]} -120 -380 0 0 0.2 0.2 {}
 T {L of 0.5u for the
@@ -17,71 +18,79 @@ T {Veff about 0.1 V
 at ID13
 [15.4 uA]} -120 220 0 0 0.2 0.2 {}
 T {four copies of M13
-[3.7 uA each]} 220 250 0 0 0.2 0.2 {}
+[3.70 uA each]} 220 250 0 0 0.2 0.2 {}
 T {about 5 kohm,
 sets gm13 = 1/RB} 385 320 0 0 0.2 0.2 {}
 T {weak pull-up,
 below 1 uA
-[0.29 uA]} 1040 -380 0 0 0.2 0.2 {}
+[0.288 uA]} 1040 -380 0 0 0.2 0.2 {}
 T {pulls kick low
 once n13 is up
-[0.29 uA]} 1040 210 0 0 0.2 0.2 {}
+[0.288 uA]} 1040 210 0 0 0.2 0.2 {}
 T {long, so that no
 current leaks into
 pg once it is off
 [off]} 650 -10 0 0 0.2 0.2 {}
-T {half of M13,
-same density
-[7.7 uA]} 1440 210 0 0 0.2 0.2 {}
-T {half of M9's density, so
-the OTA's tail keeps its
-headroom at 1.08 V
-[7.7 uA]} 1440 -380 0 0 0.2 0.2 {}
+T {M13's geometry, so each
+vbp unit carries one ID13
+without a narrow-width error
+[17.8 uA]} 1440 210 0 0 0.2 0.2 {}
+T {the vbp diode, one unit
+[17.8 uA]} 1440 -380 0 0 0.2 0.2 {}
 T {M6a over eight
-[15.7 uA]} 1740 -380 0 0 0.2 0.2 {}
+[18.2 uA]} 1740 -380 0 0 0.2 0.2 {}
 T {M6b over eight
-[27.8 uA]} 1940 -380 0 0 0.2 0.2 {}
-T {M7 over eight in two
-fingers, trimmed so that
-M6b at vbc supplies what
-M7 draws at every corner
-[43.6 uA]} 1740 200 0 0 0.2 0.2 {}
+[42.5 uA]} 1940 -380 0 0 0.2 0.2 {}
+T {M7 over eight in M12's
+finger, gate on vbo
+[60.7 uA]} 1740 200 0 0 0.2 0.2 {}
 T {one ID13
 [15.5 uA]} 2140 -380 0 0 0.2 0.2 {}
 T {long, and the low density
 keeps M3 and M4 saturated
 under o1
 [15.5 uA]} 2140 210 0 0 0.2 0.2 {}
-T {twice ID13 keeps vcmi
-near 3 kohm
-[15.3 uA each]} 2440 -380 0 0 0.2 0.2 {}
-T {VGS about 0.4 V, centres
-stage 1's headroom
-between its tail and M1
-[30.6 uA]} 2440 210 0 0 0.2 0.2 {}
+T {PMOS diode on vdd, vcmi sits
+one VSG below vdd, so the tail
+stays VSG37 - VSG1 below vdd
+at every supply
+[33.1 uA]} 2440 -380 0 0 0.2 0.2 {}
+T {copies of M13, together
+they sink 2 ID13 from M37
+[16.5 uA each]} 2440 210 0 0 0.2 0.2 {}
 T {decouples vcmi
-against sampler kicks} 2730 210 0 0 0.2 0.2 {}
-T {[14.6 uA]} 3040 -380 0 0 0.2 0.2 {}
-T {half of M13 at twice its
-density, sets Veff16
-[14.6 uA]} 3100 60 0 0 0.2 0.2 {}
-T {M7's density, half of M13's,
-so n12 = VGS7
-[14.6 uA]} 3100 280 0 0 0.2 0.2 {}
+against sampler kicks} 2930 210 0 0 0.2 0.2 {}
+T {one vbp unit feeds the
+vbr stack, its lower
+VDSsat keeps it saturated
+at ss, 1.08 V, 85 C
+with low passives
+[17.6 uA]} 3240 -380 0 0 0.2 0.2 {}
+T {M16's finger, denser
+and longer than M12,
+so that M16's triode
+conductance follows
+gm over temperature
+[17.6 uA]} 3320 40 0 0 0.2 0.2 {}
+T {M7's finger at the
+stack current, its
+gate is vbo, the
+reference for o1
+[17.6 uA]} 3320 280 0 0 0.2 0.2 {}
 T {pg [696 mV]} 330 -140 0 0 0.2 0.2 {}
 T {n13 [363 mV]} -10 40 0 0 0.2 0.2 {}
 T {nrb [88.5 mV]} 560 245 0 0 0.2 0.2 {}
-T {kick [3.1 mV]} 1030 -70 0 0 0.2 0.2 {}
-T {[746 mV]} 1430 -20 0 0 0.2 0.2 {}
-T {[634 mV]} 1730 -20 0 0 0.2 0.2 {}
+T {kick [3.10 mV]} 1030 -70 0 0 0.2 0.2 {}
+T {[736 mV]} 1430 -20 0 0 0.2 0.2 {}
+T {[581 mV]} 1730 -20 0 0 0.2 0.2 {}
 T {[261 mV]} 2130 -20 0 0 0.2 0.2 {}
-T {[399 mV]} 2430 -20 0 0 0.2 0.2 {}
-T {[763 mV]} 3030 -20 0 0 0.2 0.2 {}
-T {n12 [297 mV]} 3030 210 0 0 0.2 0.2 {}
+T {[530 mV]} 2430 -20 0 0 0.2 0.2 {}
+T {[807 mV]} 3230 -20 0 0 0.2 0.2 {}
+T {vbo [308 mV]} 3230 210 0 0 0.2 0.2 {}
 T {start-up} 820 -470 0 0 0.3 0.3 {}
 T {reference outputs} 1380 -470 0 0 0.3 0.3 {}
 T {beta multiplier} 0 -470 0 0 0.3 0.3 {}
-T {nulling bias stack} 2940 -470 0 0 0.3 0.3 {}
+T {nulling bias stack} 3140 -470 0 0 0.3 0.3 {}
 N -40 -250 -20 -250 {lab=vdd}
 N -40 -280 -40 -250 {lab=vdd}
 N -40 -280 -20 -280 {lab=vdd}
@@ -114,14 +123,14 @@ N 2420 -250 2440 -250 {lab=vdd}
 N 2440 -280 2440 -250 {lab=vdd}
 N 2420 -280 2440 -280 {lab=vdd}
 N 2420 -400 2420 -280 {lab=vdd}
-N 2620 -250 2640 -250 {lab=vdd}
-N 2640 -280 2640 -250 {lab=vdd}
-N 2620 -280 2640 -280 {lab=vdd}
-N 2620 -400 2620 -280 {lab=vdd}
-N 3020 -250 3040 -250 {lab=vdd}
-N 3040 -280 3040 -250 {lab=vdd}
-N 3020 -280 3040 -280 {lab=vdd}
-N 3020 -400 3020 -280 {lab=vdd}
+N 2620 150 2640 150 {lab=vss}
+N 2640 150 2640 180 {lab=vss}
+N 2620 180 2640 180 {lab=vss}
+N 2620 180 2620 500 {lab=vss}
+N 3220 -250 3240 -250 {lab=vdd}
+N 3240 -280 3240 -250 {lab=vdd}
+N 3220 -280 3240 -280 {lab=vdd}
+N 3220 -400 3220 -280 {lab=vdd}
 N -40 150 -20 150 {lab=vss}
 N -40 150 -40 180 {lab=vss}
 N -40 180 -20 180 {lab=vss}
@@ -150,12 +159,12 @@ N 2420 150 2440 150 {lab=vss}
 N 2440 150 2440 180 {lab=vss}
 N 2420 180 2440 180 {lab=vss}
 N 2420 180 2420 500 {lab=vss}
-N 3020 300 3040 300 {lab=vss}
-N 3040 300 3040 330 {lab=vss}
-N 3020 330 3040 330 {lab=vss}
-N 3020 330 3020 500 {lab=vss}
+N 3220 300 3240 300 {lab=vss}
+N 3240 300 3240 330 {lab=vss}
+N 3220 330 3240 330 {lab=vss}
+N 3220 330 3220 500 {lab=vss}
 N 545 360 545 500 {lab=vss}
-N 2700 180 2700 500 {lab=vss}
+N 2900 180 2900 500 {lab=vss}
 N -250 -400 -200 -400 {lab=vdd}
 N -250 500 -200 500 {lab=vss}
 N 20 -250 200 -250 {lab=pg}
@@ -171,7 +180,8 @@ N 770 90 770 120 {lab=pg}
 N 320 90 470 90 {lab=pg}
 N 470 90 620 90 {lab=pg}
 N 620 90 770 90 {lab=pg}
-N -20 -220 -20 60 {lab=n13}
+N -20 -220 -20 -100 {lab=n13}
+N -20 -100 -20 60 {lab=n13}
 N -20 60 -20 120 {lab=n13}
 N -20 60 60 60 {lab=n13}
 N 60 60 60 150 {lab=n13}
@@ -186,7 +196,8 @@ N 470 230 545 230 {lab=nrb}
 N 545 230 620 230 {lab=nrb}
 N 620 230 770 230 {lab=nrb}
 N 545 230 545 300 {lab=nrb}
-N 1020 -220 1020 -50 {lab=kick}
+N 1020 -220 1020 -140 {lab=kick}
+N 1020 -140 1020 -50 {lab=kick}
 N 1020 -50 1020 120 {lab=kick}
 N 870 -50 1020 -50 {lab=kick}
 N 830 -150 830 -80 {lab=pg}
@@ -218,29 +229,30 @@ N 2060 80 2060 150 {lab=vbn}
 N 2060 150 2080 150 {lab=vbn}
 N 2120 0 2220 0 {lab=vbn}
 N 2420 -220 2420 -180 {lab=vcmi}
-N 2420 -180 2620 -180 {lab=vcmi}
-N 2620 -220 2620 -180 {lab=vcmi}
 N 2420 -180 2420 0 {lab=vcmi}
 N 2420 0 2420 80 {lab=vcmi}
 N 2420 80 2420 120 {lab=vcmi}
-N 2360 80 2420 80 {lab=vcmi}
-N 2360 80 2360 150 {lab=vcmi}
-N 2360 150 2380 150 {lab=vcmi}
-N 2420 0 2700 0 {lab=vcmi}
-N 2700 0 2700 120 {lab=vcmi}
-N 2700 0 2800 0 {lab=vcmi}
-N 3020 -220 3020 0 {lab=vbr}
-N 3020 0 3020 40 {lab=vbr}
-N 3020 40 3020 70 {lab=vbr}
-N 2960 40 3020 40 {lab=vbr}
-N 2960 40 2960 100 {lab=vbr}
-N 2960 100 2980 100 {lab=vbr}
-N 3020 0 3120 0 {lab=vbr}
-N 3020 130 3020 230 {lab=n12}
-N 3020 230 3020 270 {lab=n12}
-N 2960 230 3020 230 {lab=n12}
-N 2960 230 2960 300 {lab=n12}
-N 2960 300 2980 300 {lab=n12}
+N 2420 80 2620 80 {lab=vcmi}
+N 2620 80 2620 120 {lab=vcmi}
+N 2360 -180 2420 -180 {lab=vcmi}
+N 2360 -250 2360 -180 {lab=vcmi}
+N 2360 -250 2380 -250 {lab=vcmi}
+N 2420 0 2900 0 {lab=vcmi}
+N 2900 0 2900 120 {lab=vcmi}
+N 2900 0 3000 0 {lab=vcmi}
+N 3220 -220 3220 0 {lab=vbr}
+N 3220 0 3220 40 {lab=vbr}
+N 3220 40 3220 70 {lab=vbr}
+N 3160 40 3220 40 {lab=vbr}
+N 3160 40 3160 100 {lab=vbr}
+N 3160 100 3180 100 {lab=vbr}
+N 3220 0 3320 0 {lab=vbr}
+N 3220 230 3320 230 {lab=vbo}
+N 3220 130 3220 230 {lab=vbo}
+N 3220 230 3220 270 {lab=vbo}
+N 3160 230 3220 230 {lab=vbo}
+N 3160 230 3160 300 {lab=vbo}
+N 3160 300 3180 300 {lab=vbo}
 N -200 -400 -20 -400 {lab=vdd}
 N -20 -400 320 -400 {lab=vdd}
 N 320 -400 1020 -400 {lab=vdd}
@@ -249,8 +261,7 @@ N 1420 -400 1720 -400 {lab=vdd}
 N 1720 -400 1920 -400 {lab=vdd}
 N 1920 -400 2120 -400 {lab=vdd}
 N 2120 -400 2420 -400 {lab=vdd}
-N 2420 -400 2620 -400 {lab=vdd}
-N 2620 -400 3020 -400 {lab=vdd}
+N 2420 -400 3220 -400 {lab=vdd}
 N -200 500 -20 500 {lab=vss}
 N -20 500 545 500 {lab=vss}
 N 545 500 830 500 {lab=vss}
@@ -259,8 +270,9 @@ N 1020 500 1420 500 {lab=vss}
 N 1420 500 1720 500 {lab=vss}
 N 1720 500 2120 500 {lab=vss}
 N 2120 500 2420 500 {lab=vss}
-N 2420 500 2700 500 {lab=vss}
-N 2700 500 3020 500 {lab=vss}
+N 2420 500 2620 500 {lab=vss}
+N 2620 500 2900 500 {lab=vss}
+N 2900 500 3220 500 {lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 1 {name=M10 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -250 0 0 {name=M9 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 1 {name=M13 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -272,30 +284,31 @@ C {sg13g2_pr/rppd.sym} 545 330 0 0 {name=RB w=1e-6 l=23u model=rppd body=vss spi
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -250 0 0 {name=M20 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 150 0 0 {name=M21 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 850 -50 0 1 {name=M22 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 150 0 0 {name=M30 l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -250 0 0 {name=M31 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 150 0 0 {name=M30 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -250 0 0 {name=M31 l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -250 0 0 {name=M33a l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -250 0 0 {name=M33b l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 150 0 0 {name=M32 l=1u w=23.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 150 0 0 {name=M32 l=1u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -250 0 0 {name=M34 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 150 0 0 {name=M35 l=2u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -250 0 0 {name=M36a l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -250 0 0 {name=M36b l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 150 0 0 {name=M37 l=2u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2700 150 0 0 {name=C1 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -250 0 0 {name=M11 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 100 0 0 {name=M18 l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 300 0 0 {name=M12 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 150 0 0 {name=M36a l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 150 0 0 {name=M36b l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -250 0 0 {name=M37 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2900 150 0 0 {name=C1 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -250 0 0 {name=M11 l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 100 0 0 {name=M18 l=2u w=4u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 300 0 0 {name=M12 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/iopin.sym} -250 -400 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} -250 500 0 1 {name=p2 lab=vss}
 C {devices/opin.sym} 1520 0 0 0 {name=p3 lab=vbp}
 C {devices/opin.sym} 2220 0 0 0 {name=p4 lab=vbn}
-C {devices/opin.sym} 3120 0 0 0 {name=p5 lab=vbr}
+C {devices/opin.sym} 3320 0 0 0 {name=p5 lab=vbr}
 C {devices/opin.sym} 1820 0 0 0 {name=p6 lab=vbc}
-C {devices/opin.sym} 2800 0 0 0 {name=p7 lab=vcmi}
-C {devices/lab_pin.sym} -20 -220 0 0 {name=l1 sig_type=std_logic lab=n13}
-C {devices/lab_pin.sym} 20 -250 0 1 {name=l2 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 320 180 0 1 {name=l3 sig_type=std_logic lab=nrb}
+C {devices/opin.sym} 3000 0 0 0 {name=p7 lab=vcmi}
+C {devices/opin.sym} 3320 230 0 0 {name=p8 lab=vbo}
+C {devices/lab_pin.sym} -20 -100 0 0 {name=l1 sig_type=std_logic lab=n13}
+C {devices/lab_pin.sym} 200 -150 0 0 {name=l2 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 320 230 0 0 {name=l3 sig_type=std_logic lab=nrb}
 C {devices/lab_pin.sym} 320 150 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 430 150 0 0 {name=l5 sig_type=std_logic lab=n13}
 C {devices/lab_pin.sym} 470 150 0 1 {name=l6 sig_type=std_logic lab=vss}
@@ -303,14 +316,13 @@ C {devices/lab_pin.sym} 580 150 0 0 {name=l7 sig_type=std_logic lab=n13}
 C {devices/lab_pin.sym} 620 150 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 730 150 0 0 {name=l9 sig_type=std_logic lab=n13}
 C {devices/lab_pin.sym} 770 150 0 1 {name=l10 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1020 -220 0 1 {name=l11 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 1020 -140 0 1 {name=l11 sig_type=std_logic lab=kick}
 C {devices/lab_pin.sym} 980 -250 0 0 {name=l12 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 150 0 0 {name=l13 sig_type=std_logic lab=n13}
 C {devices/lab_pin.sym} 1380 150 0 0 {name=l14 sig_type=std_logic lab=n13}
-C {devices/lab_pin.sym} 1680 150 0 0 {name=l15 sig_type=std_logic lab=n12}
+C {devices/lab_pin.sym} 1680 150 0 0 {name=l15 sig_type=std_logic lab=vbo}
 C {devices/lab_pin.sym} 2080 -250 0 0 {name=l16 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 2380 -250 0 0 {name=l17 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 2580 -250 0 0 {name=l18 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 2980 -250 0 0 {name=l19 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 3020 130 0 1 {name=l20 sig_type=std_logic lab=n12}
-C {devices/lab_pin.sym} 3020 100 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2380 150 0 0 {name=l17 sig_type=std_logic lab=n13}
+C {devices/lab_pin.sym} 2580 150 0 0 {name=l18 sig_type=std_logic lab=n13}
+C {devices/lab_pin.sym} 3180 -250 0 0 {name=l19 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 3220 100 0 1 {name=l21 sig_type=std_logic lab=vss}

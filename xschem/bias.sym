@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -10 80 150 {}
+B 4 -80 -10 80 170 {}
 L 4 -100 10 -80 10 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=vdd dir=inout}
 T {vdd} -75 4 0 0 0.15 0.15 {}
@@ -29,5 +29,8 @@ T {vbc} -75 104 0 0 0.15 0.15 {}
 L 4 -100 130 -80 130 {}
 B 5 -102.5 127.5 -97.5 132.5 {name=vcmi dir=out}
 T {vcmi} -75 124 0 0 0.15 0.15 {}
-T {@symname} -40 155 0 0 0.2 0.2 {}
+L 4 -100 150 -80 150 {}
+B 5 -102.5 147.5 -97.5 152.5 {name=vbo dir=out}
+T {vbo} -75 144 0 0 0.15 0.15 {}
+T {@symname} -40 175 0 0 0.2 0.2 {}
 T {@name} -40 -30 0 0 0.2 0.2 {}
