@@ -22,12 +22,13 @@ set track_reach net
 # orientation. RB lies along the beta multiplier's row, with its ends on nrb and vss.
 set rows {
     n2 {
-        M12  nmos 1 {n12 vss} n12
-        M18  nmos 1 {vbr n12} vbr
-        M30  nmos 1 {vbp vss} n13
-        M32  nmos 2 {vbc vss} n12
         M35  nmos 1 {vbn vss} vbn
-        M37  nmos 1 {vcmi vss} vcmi
+        M12  nmos 1 {vbo vss} vbo
+        M32  nmos 3 {vbc vss} vbo
+        M18  nmos 5 {vbr vbo} vbr
+        M30  nmos 1 {vbp vss} n13
+        M36a nmos 1 {vcmi vss} n13
+        M36b nmos 1 {vcmi vss} n13
         M21  nmos 1 {kick vss} n13
         M22  nmos 1 {pg vss} kick
     }
@@ -42,31 +43,30 @@ set rows {
         RB   rppd 1 {nrb vss} {}
     }
     p {
-        M31  pmos 1 {vbp vdd} vbp
+        M31  pmos 2 {vbp vdd} vbp
+        M11  pmos 2 {vbr vdd} vbp
+        M33a pmos 2 {vbc vdd} vbp
+        M33b pmos 1 {vbc vdd} vbc
         M34  pmos 1 {vbn vdd} pg
         M10  pmos 1 {n13 vdd} pg
         M9   pmos 1 {pg vdd} pg
-        M11  pmos 1 {vbr vdd} pg
-        M36a pmos 1 {vcmi vdd} pg
-        M36b pmos 1 {vcmi vdd} pg
-        M33a pmos 2 {vbc vdd} vbp
-        M33b pmos 1 {vbc vdd} vbc
+        M37  pmos 1 {vcmi vdd} vcmi
         M20  pmos 1 {kick vdd} vss
     }
 }
 
 # Tracks of each channel, nearest the row first
 set channels {
-    n2_sd   {vss n12 vbr vbp vbc vbn vcmi kick pg}
-    n2_gate {n12 vbr n13 vbn vcmi kick}
+    n2_sd   {vss vbo vbr vbc vbp vbn vcmi kick pg}
+    n2_gate {vbo vbr n13 vbn kick}
     n1_sd   {vss n13 pg nrb}
     n1_gate {n13 vss}
-    p_sd    {vdd vbp vbn n13 pg vbr vcmi vbc kick}
-    p_gate  {vss vbp pg vbc}
+    p_sd    {vdd vbp vbr vbc vbn n13 pg vcmi kick}
+    p_gate  {vss vbp vbc pg vcmi}
 }
 
 # Trunks on Metal4 to the right, left to right
-set trunks {vss n12 nrb kick n13 pg vbr vbn vbp vbc vcmi vdd}
+set trunks {vss vbo nrb kick n13 pg vbr vbn vbp vbc vcmi vdd}
 
 # Place one device of a row
 proc place_device {row device x y} {
@@ -164,6 +164,6 @@ via via5 $vcmi_x $tab 0.5
 via via4 $vcmi_x $tab
 
 # Label the ports and the nets that benches probe, on the trunks
-label_trunks {vdd vss vbp vbn vbr vbc vcmi n13 pg kick nrb n12} 7
+label_trunks {vdd vss vbp vbn vbr vbc vcmi vbo n13 pg kick nrb} 8
 
 end_cell

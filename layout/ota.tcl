@@ -19,16 +19,16 @@ set parts {
 # Row order is bottom to top. Each device lists the nets on its stripes from the left (drain,
 # source alternate) and its gate. Every row is centred on the cell's vertical axis, and the p and n
 # halves of stage 2 sit at mirror places in their rows. Each mirror's devices stand side by side in
-# one orientation. The input pair is common-centroid (M1a M2a M2b M1b) between dummies in its own
-# well on tail.
+# one orientation. The trim comparator stands together in n1 with its reference pair outside its
+# sense pair (Mr1 Ms3 Ms4 Mr2). The input pair is common-centroid (M1a M2a M2b M1b) between dummies
+# in its own well on tail.
 set rows {
     n2 {
-        M7p  nmos {outp vss} o1n
         M16p nmos {ccp o1n} vbr
         M16n nmos {ccn o1p} vbr
-        M7n  nmos {outn vss} o1p
     }
     n1 {
+        M7p  nmos {outp vss} o1n
         Ms1  nmos {cmsense vss} o1n
         Mb1  nmos {dn vss} cmz
         Mz   nmos {cmz vss} cmz
@@ -36,6 +36,12 @@ set rows {
         M3   nmos {o1n_drive vss} vbn
         M4   nmos {o1p_drive vss} vbn
         Ms2  nmos {cmsense vss} o1p
+        Msw  nmos {cs vss} track
+        Mr1  nmos {cmref cs} vbo
+        Ms3  nmos {trim cs} o1n
+        Ms4  nmos {trim cs} o1p
+        Mr2  nmos {cmref cs} vbo
+        M7n  nmos {outn vss} o1p
     }
     p1 {
         M6ap pmos {outp vdd} vbp
@@ -44,6 +50,9 @@ set rows {
         My   pmos {cmsense vdd} cmsense
         Mym  pmos {cmz vdd} cmsense
         M5   pmos {tail vdd} vbp
+        Mtr  pmos {cmz vdd} trim
+        My2  pmos {cmref vdd} cmref
+        Mym2 pmos {trim vdd} cmref
         M2c  pmos {o1p_drive dp} vss
         M6bn pmos {outn vdd} vcmfb
         M6an pmos {outn vdd} vbp
@@ -60,12 +69,12 @@ set rows {
 
 # Tracks of each channel, nearest the row first
 set channels {
-    n2_sd     {vss outp ccp o1n o1p ccn outn}
-    n2_gate   {o1n vbr o1p}
-    n1_sd     {vss o1n_drive cmsense dn cmz dp o1p_drive}
-    n1_gate   {vbn o1n cmz o1p}
-    p1_sd     {vdd outp o1n_drive dn cmsense tail cmz dp o1p_drive outn}
-    p1_gate   {vbp vcmfb vss cmsense}
+    n2_sd     {vss ccp o1n o1p ccn}
+    n2_gate   {vbr}
+    n1_sd     {vss outp o1n_drive cmsense dn cmz dp o1p_drive cs cmref trim outn}
+    n1_gate   {vbn o1n cmz o1p track vbo}
+    p1_sd     {vdd outp o1n_drive dn cmsense tail cmz cmref trim dp o1p_drive outn}
+    p1_gate   {vbp vcmfb vss cmsense trim cmref}
     pair_sd   {tail dn dp}
     pair_gate {inp inn tail}
 }
@@ -73,7 +82,10 @@ set channels {
 # Trunks on Metal4 to the right, left to right
 # Stage 1's outputs run apart, the drains (o1n_drive, o1p_drive) and the gates they feed (o1n, o1p),
 # each a port, so that the level above joins them and a bench can open the pair.
-set trunks {vss o1n_drive o1p_drive o1n o1p dn dp tail cmz cmsense vbn vbr vbp vbc vcmfb inp inn ccp ccn outp outn vdd}
+set trunks {
+    vss o1n_drive o1p_drive o1n o1p dn dp tail cmz cmsense cs cmref trim vbn vbr vbp vbc vbo track
+    vcmfb inp inn ccp ccn outp outn vdd
+}
 
 # Place one device of a row
 proc place_device {row device x y} {
@@ -124,33 +136,35 @@ foreach {row type net} {n2 nmos vss n1 nmos vss p1 pmos vdd pair pmos tail} {
     tie_ring $type $net [expr {$x1 - 1.2}] [expr {$low - 0.8}] [expr {$x2 + 1.0}] $top ${row}_sd
 }
 
-# Lay the compensation capacitors above the rows, mirrored about the axis
+# Lay the capacitors above the rows
 # Each plate drops to a Metal3 strap below the capacitors through a via stack at its lower
-# edge, because the trunks lie to the right and Ccp's straps must pass under Ccn.
+# edge, because the trunks lie to the right and the straps of Ct and Ccp must pass under the
+# capacitors to their right.
 set cap_gap 4.0
 set cap_y [expr {$y + 8.0}]
 set strap_y [dict create]
 set index 0
-foreach net {outp ccp ccn outn} {
+foreach net {outp ccp ccn outn trim vdd} {
     dict set strap_y $net [expr {$y + 1.0 + $index * $track_pitch}]
     incr index
 }
-set cap_size [size Ccp w]
-foreach {name top bottom side} {Ccp outp ccp -1 Ccn outn ccn 1} {
-    set x [expr {$side < 0 ? $axis - $cap_gap / 2 - $cap_size - 1.2 : $axis + $cap_gap / 2}]
+
+# Place one capacitor with its edge nearest the axis at a given x, and drop its plates
+proc place_cap {name top bottom side edge} {
+    global cap_y strap_y track_y wire_half
+    set x [expr {$side < 0 ? $edge - [size $name w] - 1.2 : $edge}]
     box [grid $x]um [grid $cap_y]um [grid $x]um [grid $cap_y]um
     magic::gencell sg13g2::cap_cmim $name w [size $name w] l [size $name l] wmax 70 lmax 70
     select cell $name
     lassign [box values] x1 y1 x2 y2
-    set shift [grid [expr {$side < 0 ? $axis - $cap_gap / 2 - $x2 : $axis + $cap_gap / 2 - $x1}]]
+    set shift [grid [expr {$side < 0 ? $edge - $x2 : $edge - $x1}]]
     move ${shift}um 0um
     select cell $name
     lassign [box values] x1 y1 x2 y2
 
-    # Drop the plates nearest the axis side, mirrored
-    set near [expr {$side < 0 ? $x2 : $x1}]
-    set bottom_x [expr {$near + $side * 3.0}]
-    set top_x [expr {$near + $side * 7.0}]
+    # Drop the plates near the edge, mirrored
+    set bottom_x [expr {$edge + $side * 3.0}]
+    set top_x [expr {$edge + $side * 7.0}]
 
     # Bottom plate on Metal5, a tab down to its stack
     rect metal5 [expr {$bottom_x - 0.5}] [expr {$y1 - 2.5}] [expr {$bottom_x + 0.5}] [expr {$y1 + 0.3}]
@@ -173,12 +187,20 @@ foreach {name top bottom side} {Ccp outp ccp -1 Ccn outn ccn 1} {
         reach caps $net $stack_x
         dict set track_y caps $net $strap
     }
+    return [list $x1 $y1 $x2 $y2]
 }
+
+# Mirror the compensation capacitors about the axis, with Ct to the left of Ccp
+lassign [place_cap Ccp outp ccp -1 [expr {$axis - $cap_gap / 2}]] ccp_left
+place_cap Ccn outn ccn 1 [expr {$axis + $cap_gap / 2}]
+place_cap Ct trim vdd -1 [expr {$ccp_left - $cap_gap}]
 
 run_trunks
 
 # Label the ports on their trunks, in the schematic's order
-set ports {vdd vss inp inn outp outn vcmfb vbp vbn vbr vbc o1n_drive o1p_drive o1n o1p}
+set ports {
+    vdd vss inp inn outp outn vcmfb vbp vbn vbr vbc vbo track trim o1n_drive o1p_drive o1n o1p
+}
 label_trunks $ports [llength $ports]
 
 end_cell
