@@ -50,12 +50,12 @@ T {24 fingers of M12's 10u/1u,
 so with o1 at vbo ID7 is
 a ratio of M12's current
 [483 uA]} -1260 410 0 0 0.2 0.2 {}
-T {36 fingers of M18's 0.8u/2u,
-the ratio sets gm7 R16 near 6,
+T {40 fingers of M18's 0.8u/2u,
+the ratio sets gm7 R16 near 7,
 where the PGA's margin spreads
 least over the corners
 [no DC current, VGS 500 mV]} -1020 10 0 0 0.2 0.2 {}
-T {1.5 pF} -1200 -110 0 0 0.2 0.2 {}
+T {1.7 pF} -1200 -110 0 0 0.2 0.2 {}
 T {[145 uA]} 2440 -660 0 0 0.2 0.2 {}
 T {[338 uA]} 2240 -490 0 0 0.2 0.2 {}
 T {[483 uA]} 2260 410 0 0 0.2 0.2 {}
@@ -337,13 +337,13 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 260 250 0 1 {name=Mz l=2u w=3u ng=1 m=1 model=sg1
 C {sg13g2_pr/sg13_lv_pmos.sym} -1540 -550 0 0 {name=M6ap l=0.5u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1340 -550 0 0 {name=M6bp l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1300 350 0 1 {name=M7p l=1u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1120 50 0 0 {name=M16p l=2u w=28.8u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -1100 -100 0 0 {name=Ccp model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1120 50 0 0 {name=M16p l=2u w=32u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1100 -100 0 0 {name=Ccp model=cap_cmim w=33.7e-6 l=33.7e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -550 0 1 {name=M6an l=0.5u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -550 0 1 {name=M6bn l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2160 350 0 0 {name=M7n l=1u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 50 0 1 {name=M16n l=2u w=28.8u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1960 -100 0 0 {name=Ccn model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 50 0 1 {name=M16n l=2u w=32u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1960 -100 0 0 {name=Ccn model=cap_cmim w=33.7e-6 l=33.7e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=Ms3 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 100 0 0 {name=Ms4 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 100 0 0 {name=Mr1 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
