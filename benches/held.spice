@@ -7,9 +7,9 @@ vhldp nhldp 0 {vdd/2}
 vhldn nhldn 0 {vdd/2}
 vhtrim nhtrim 0 {vdd/2}
 
-* Bench-side DC paths for the nodes that only capacitors hold: the summing nodes, vcmfb and the
-* OTA's CM trim in p2, vcmfb and the next-stage capacitors in p1. Each is an ideal inductor in
-* series with a resistor. The inductor is a short at DC, so the tie beats any leakage, and is open and noiseless in .ac and
+* Bench-side DC paths for the nodes that only capacitors hold: the summing nodes and vcmfb in p2,
+* vcmfb and the next-stage capacitors in p1. Each is an ideal inductor in series with a resistor.
+* The inductor is a short at DC, so the tie beats any leakage, and is open and noiseless in .ac and
 * .noise (1 GH is 6 Tohm at 1 kHz). An ideal inductor is used only because it stays on the bench
 * side and is open in .ac and .noise; none joins the IP's blocks. The resistor is 1 ohm where a tie holds a node and 1 Tohm where it
 * must let go (during the transient, and on a node that a switch drives in that phase). The bench
@@ -25,7 +25,10 @@ lhldp xfix.ldp nhlp 1n
 rhldp nhlp nhldp 1t noisy=0
 lhldn xfix.ldn nhln 1n
 rhldn nhln nhldn 1t noisy=0
-lhtrim trim nhtr 1n
+
+* The OTA's CM trim integrates stage 1's CM over whole periods, rectified by the signal, which a DC
+* solution cannot reproduce, so the held analyses tie it to the transient's level as well.
+lhtrim xota.trim nhtr 1n
 rhtrim nhtr nhtrim 1t noisy=0
 
 * Register state of a run at this gain: gain code loaded and reset released. A DC solution leaves a

@@ -56,7 +56,7 @@ ilcmp 0 s1p dc 0 ac 0
 
 * Run six periods from reset with every tie let go, and read the levels at the end of the last p2
 * (just before p2e falls) and of the p1 that follows
-save v(sump) v(sumn) v(vcmfb) v(outp) v(outn) v(xfix.ldp) v(xfix.ldn) v(vdd) v(nlocal) v(trim)
+save v(sump) v(sumn) v(vcmfb) v(outp) v(outn) v(xfix.ldp) v(xfix.ldn) v(vdd) v(nlocal) v(xota.trim)
 tran 0.2n 3.24u 0 1n
 let vdd_level = v(vdd)[0]
 let local_loop = v(nlocal)[0]
@@ -70,8 +70,8 @@ meas tran fb_p1 find v(vcmfb) at=3.233u
 meas tran ocm_p1 find ocm at=3.233u
 meas tran ldp_p1 find v(xfix.ldp) at=3.233u
 meas tran ldn_p1 find v(xfix.ldn) at=3.233u
-meas tran trim_p2 find v(trim) at=2.984u
-meas tran trim_p1 find v(trim) at=3.233u
+meas tran trim_p2 find v(xota.trim) at=2.984u
+meas tran trim_p1 find v(xota.trim) at=3.233u
 let drift = abs(fb_p2 - fb_p2_before) * 1000
 set vdd_value = "$&vdd_level"
 set local_value = "$&local_loop"
@@ -304,9 +304,9 @@ alter vp1e dc = $vdd_value
 alter vp2 dc = 0
 alter vp2e dc = 0
 alter vhfb dc = $fb_p1_value
+alter vhtrim dc = $trim_p1_value
 alter rhp 1t
 alter rhn 1t
-alter rhtrim 1t
 alter rhldp 1
 alter rhldn 1
 op
@@ -371,7 +371,7 @@ set pm_cm_p1 = "$&pm"
 set sign_cm_p1 = "$&sign"
 alter @itc[acmag] = 0
 
-* stage 1's local CM loop, p1, with the CM trim tracking
+* stage 1's local CM loop, p1
 if $local_value gt 0.5
   alter @vlcmn[acmag] = 0.5
   alter @vlcmp[acmag] = 0.5

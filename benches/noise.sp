@@ -54,7 +54,7 @@ itp 0 sump dc 0 ac 0
 * gain from a positive and a negative sample (periods 4 and 5), started in p1 with reset asserted
 * and every tie let go; the held levels come from the end of period 6's p2 and the p1 after it
 save v(vdd) v(outp) v(outn) v(inp) v(inn) v(ntemp) v(sump) v(sumn) v(vcmfb) v(xfix.ldp) v(xfix.ldn)
-+ v(trim)
++ v(xota.trim)
 tran 0.2n 3.74u 0 1n
 let vod = v(outp) - v(outn)
 let vid_in = v(inp) - v(inn)
@@ -77,7 +77,7 @@ meas tran sum_p1 find sumcm at=3.733u
 meas tran fb_p1 find v(vcmfb) at=3.733u
 meas tran ldp_p1 find v(xfix.ldp) at=3.733u
 meas tran ldn_p1 find v(xfix.ldn) at=3.733u
-meas tran trim_p2 find v(trim) at=3.484u
+meas tran trim_p2 find v(xota.trim) at=3.484u
 set sum_p2_value = "$&sum_p2"
 set fb_p2_value = "$&fb_p2"
 set ocm_p2_value = "$&ocm_p2"
@@ -87,7 +87,8 @@ set ldp_p1_value = "$&ldp_p1"
 set ldn_p1_value = "$&ldn_p1"
 set trim_p2_value = "$&trim_p2"
 
-* hold p2: summing nodes, vcmfb and the CM trim tied to the transient's levels, registers to a run
+* hold p2: summing nodes, vcmfb and the OTA's CM trim tied to the transient's levels, registers
+* to a run
 alter vp1 dc = 0
 alter vp1e dc = 0
 alter vp2 dc = $vdd_value

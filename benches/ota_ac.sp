@@ -9,7 +9,7 @@ vss vss 0 0
 vcm vcm 0 {vdd/2}
 
 xbias vdd vss vbp vbn vbr vbc vcmi vbo bias
-xota vdd vss gp gn outp outn vcmfb vbp vbn vbr vbc vbo vdd trim s1n_d s1p_d s1n s1p ota
+xota vdd vss gp gn outp outn vcmfb vbp vbn vbr vbc vbo s1n_d s1p_d s1n s1p ota
 
 * loop break at the OTA inputs
 vip gp sump dc 0 ac 1

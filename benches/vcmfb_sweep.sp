@@ -6,7 +6,7 @@ vss vss 0 0
 vcm vcm 0 {vdd/2}
 
 xbias vdd vss vbp vbn vbr vbc vcmi vbo bias
-xota vdd vss sump sumn outp outn vcmfb vbp vbn vbr vbc vbo vdd trim s1n s1p s1n s1p ota
+xota vdd vss sump sumn outp outn vcmfb vbp vbn vbr vbc vbo s1n s1p s1n s1p ota
 
 * resistive differential feedback for DC, inputs kept near vcmi
 rfp sump outn 100meg

@@ -7,9 +7,8 @@ xbias vdd vss vbp vbn vbr vbc vcmi vbo bias
 
 * amplifier; each side's charge enters the input that turns its own output the other way, so the
 * transfer, which inverts, and the amplifier together give a non-inverting PGA. Stage 1's outputs
-* leave the OTA as drains and as the gates they feed (s1n, s1p), joined here. The OTA's CM trim
-* tracks while the output short (sh) is closed, in p1 and in reset, and holds on trim in p2.
-xota vdd vss sumn sump outp outn vcmfb vbp vbn vbr vbc vbo sh trim s1n s1p s1n s1p ota
+* leave the OTA as drains and as the gates they feed (s1n, s1p), joined here.
+xota vdd vss sumn sump outp outn vcmfb vbp vbn vbr vbc vbo s1n s1p s1n s1p ota
 
 * input arrays with their feedback capacitors
 xsamp_p vdd vss inp vcm vcmi sump outp rs sa sb sc sd va vb vc vd eb ec ed fv fo sampler

@@ -42,11 +42,11 @@ test thirteen_words {an OTA without the CM pair opens its inputs and vcmfb only}
     open_loop [write_pga a.spice "xota vdd vss sumn sump outp outn vcmfb vbp vbn vbr vbc ota"]
 } -result {0 {xota vdd vss sumn_o sump_o outp outn vcmfb_o vbp vbn vbr vbc ota} {.param local_cm_loop=0}}
 
-test twenty_words {stage 1's outputs open on their gate side, not at their drains} -body {
-    open_loop [write_pga b.spice "xota vdd vss sumn sump outp outn vcmfb vbp vbn vbr vbc vbo sh trim s1n s1p s1n s1p ota"]
-} -result {0 {xota vdd vss sumn_o sump_o outp outn vcmfb_o vbp vbn vbr vbc vbo sh trim s1n s1p s1n_o s1p_o ota} {.param local_cm_loop=1}}
+test eighteen_words {stage 1's outputs open on their gate side, not at their drains} -body {
+    open_loop [write_pga b.spice "xota vdd vss sumn sump outp outn vcmfb vbp vbn vbr vbc vbo s1n s1p s1n s1p ota"]
+} -result {0 {xota vdd vss sumn_o sump_o outp outn vcmfb_o vbp vbn vbr vbc vbo s1n s1p s1n_o s1p_o ota} {.param local_cm_loop=1}}
 
-test seventeen_words {the OTA without vbo and its trim ports fails} -body {
+test seventeen_words {the OTA without vbo fails} -body {
     open_loop [write_pga f.spice "xota vdd vss sumn sump outp outn vcmfb vbp vbn vbr vbc s1n s1p s1n s1p ota"]
 } -result {1}
 

@@ -38,9 +38,9 @@ foreach line $lines {
     if {[string match -nocase "xota *" $line]} {
         switch [llength $words] {
             13 {set positions {3 4 7}; set local_cm_loop 0}
-            20 {set positions {3 4 7 17 18}; set local_cm_loop 1}
+            18 {set positions {3 4 7 15 16}; set local_cm_loop 1}
             default {
-                puts stderr "open_loop: xota line has [llength $words] words, expected 13 or 20: $line"
+                puts stderr "open_loop: xota line has [llength $words] words, expected 13 or 18: $line"
                 exit 1
             }
         }

@@ -11,7 +11,7 @@ rvcm vcms vcm 100
 xdec vcm vss cap_cmim w=81.5u l=81.5u
 
 xbias vdd vss vbp vbn vbr vbc vcmi vbo bias
-xota vdd vss sump sumn outp outn vcmfb vbp vbn vbr vbc vbo vdd trim s1n s1p s1n s1p ota
+xota vdd vss sump sumn outp outn vcmfb vbp vbn vbr vbc vbo s1n s1p s1n s1p ota
 
 * gain-1 network in the amplify phase with an input step source on one sampling capacitor
 vin nin vcm dc 0 ac 1
