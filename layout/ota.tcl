@@ -8,54 +8,66 @@
 source [file join [file dirname [file normalize [info script]]] cells.tcl]
 begin_cell ota
 
-# Split the input pair into halves and size its dummies as one finger
+# Split the input pair into halves and size its dummies as one finger, and fold each nulling
+# device into halves in two rows
 # Each half takes half of its device's fingers, so netgen merges the halves back in parallel.
 set parts {
     M1a {M1 half} M1b {M1 half} M2a {M2 half} M2b {M2 half}
     DA {M1 finger} DB {M1 finger}
+    M16pa {M16p half} M16pb {M16p half} M16na {M16n half} M16nb {M16n half}
 }
 
 # Place the devices
-# Row order is bottom to top. Each device lists the nets on its stripes from the left (drain,
-# source alternate) and its gate. Every row is centred on the cell's vertical axis, and the p and n
-# halves of stage 2 sit at mirror places in their rows. Each mirror's devices stand side by side in
-# one orientation. The trim comparator stands together in n1 with its reference pair outside its
-# sense pair (Mr1 Ms3 Ms4 Mr2). The input pair is common-centroid (M1a M2a M2b M1b) between dummies
-# in its own well on tail.
+# Row order is bottom to top, the NMOS rows numbered down from the middle and the PMOS rows up
+# from it. Each device lists the nets on its stripes from the left (drain, source alternate)
+# and its gate. Every row is centred on the cell's vertical axis, and the p and n halves of
+# stage 2 sit at mirror places in their rows. The nulling devices fold into n4 and n3, a half of
+# each in each row. Each mirror's devices stand side by side in one orientation. The trim
+# comparator stands together in n1 with its reference pair outside its sense pair
+# (Mr1 Ms3 Ms4 Mr2), and Mcl beside Mtr in p2. The input pair is common-centroid
+# (M1a M2a M2b M1b) between dummies in its own well on tail.
 set rows {
+    n4 {
+        M16pb nmos {ccp o1n} vbr
+        M16nb nmos {ccn o1p} vbr
+    }
+    n3 {
+        M16pa nmos {ccp o1n} vbr
+        M16na nmos {ccn o1p} vbr
+    }
     n2 {
-        M16p nmos {ccp o1n} vbr
-        M16n nmos {ccn o1p} vbr
+        M7p  nmos {outp vss} o1n
+        M3   nmos {o1n_drive vss} vbn
+        M4   nmos {o1p_drive vss} vbn
+        M7n  nmos {outn vss} o1p
     }
     n1 {
-        M7p  nmos {outp vss} o1n
         Ms1  nmos {cmsense vss} o1n
         Mb1  nmos {dn vss} cmz
         Mz   nmos {cmz vss} cmz
         Mb2  nmos {dp vss} cmz
-        M3   nmos {o1n_drive vss} vbn
-        M4   nmos {o1p_drive vss} vbn
         Ms2  nmos {cmsense vss} o1p
-        Msw  nmos {cs vss} track
-        Mr1  nmos {cmref cs} vbo
-        Ms3  nmos {trim cs} o1n
-        Ms4  nmos {trim cs} o1p
-        Mr2  nmos {cmref cs} vbo
-        M7n  nmos {outn vss} o1p
+        Mr1  nmos {cmref vss} vbo
+        Ms3  nmos {trim vss} o1n
+        Ms4  nmos {trim vss} o1p
+        Mr2  nmos {cmref vss} vbo
     }
     p1 {
         M6ap pmos {outp vdd} vbp
         M6bp pmos {outp vdd} vcmfb
         M1c  pmos {o1n_drive dn} vss
-        My   pmos {cmsense vdd} cmsense
-        Mym  pmos {cmz vdd} cmsense
-        M5   pmos {tail vdd} vbp
-        Mtr  pmos {cmz vdd} trim
-        My2  pmos {cmref vdd} cmref
-        Mym2 pmos {trim vdd} cmref
         M2c  pmos {o1p_drive dp} vss
         M6bn pmos {outn vdd} vcmfb
         M6an pmos {outn vdd} vbp
+    }
+    p2 {
+        My   pmos {cmsense vdd} cmsense
+        Mym  pmos {cmz vdd} cmsense
+        M5   pmos {tail vdd} vbp
+        Mcl  pmos {tsrc vdd} vbp
+        Mtr  pmos {cmz tsrc} trim
+        My2  pmos {cmref vdd} cmref
+        Mym2 pmos {trim vdd} cmref
     }
     pair {
         DA   pmos {tail tail} tail
@@ -69,12 +81,18 @@ set rows {
 
 # Tracks of each channel, nearest the row first
 set channels {
-    n2_sd     {vss ccp o1n o1p ccn}
-    n2_gate   {vbr}
-    n1_sd     {vss outp o1n_drive cmsense dn cmz dp o1p_drive cs cmref trim outn}
-    n1_gate   {vbn o1n cmz o1p track vbo}
-    p1_sd     {vdd outp o1n_drive dn cmsense tail cmz cmref trim dp o1p_drive outn}
-    p1_gate   {vbp vcmfb vss cmsense trim cmref}
+    n4_sd     {vss ccp o1n o1p ccn}
+    n4_gate   {vbr}
+    n3_sd     {vss ccp o1n o1p ccn}
+    n3_gate   {vbr}
+    n2_sd     {vss outp o1n_drive o1p_drive outn}
+    n2_gate   {vbn o1n o1p}
+    n1_sd     {vss cmsense dn cmz dp cmref trim}
+    n1_gate   {o1n cmz o1p vbo}
+    p1_sd     {vdd outp o1n_drive dn dp o1p_drive outn}
+    p1_gate   {vbp vcmfb vss}
+    p2_sd     {vdd cmsense tail tsrc cmz cmref trim}
+    p2_gate   {vbp cmsense trim cmref}
     pair_sd   {tail dn dp}
     pair_gate {inp inn tail}
 }
@@ -83,8 +101,8 @@ set channels {
 # Stage 1's outputs run apart, the drains (o1n_drive, o1p_drive) and the gates they feed (o1n, o1p),
 # each a port, so that the level above joins them and a bench can open the pair.
 set trunks {
-    vss o1n_drive o1p_drive o1n o1p dn dp tail cmz cmsense cs cmref trim vbn vbr vbp vbc vbo track
-    vcmfb inp inn ccp ccn outp outn vdd
+    vss o1n_drive o1p_drive o1n o1p dn dp tail cmz cmsense tsrc cmref trim vbn vbr vbp vbc vbo vcmfb
+    inp inn ccp ccn outp outn vdd
 }
 
 # Place one device of a row
@@ -124,7 +142,9 @@ wire_devices
 # Ring each row with ties, close around its devices
 # NMOS rows get substrate ties, so every part of every NMOS lies within 20 um of one (LU.b).
 # Each PMOS row gets well ties inside its own NWell, the input pair's on tail, the others on vdd.
-foreach {row type net} {n2 nmos vss n1 nmos vss p1 pmos vdd pair pmos tail} {
+foreach {row type net} {
+    n4 nmos vss n3 nmos vss n2 nmos vss n1 nmos vss p1 pmos vdd p2 pmos vdd pair pmos tail
+} {
     lassign [dict get $row_extent $row] x1 y1 x2 y2
     if {$type eq "nmos"} {
         lassign [span [list ${row}_sd ${row}_gate]] low high
@@ -138,7 +158,7 @@ foreach {row type net} {n2 nmos vss n1 nmos vss p1 pmos vdd pair pmos tail} {
 
 # Lay the capacitors above the rows
 # Each plate drops to a Metal3 strap below the capacitors through a via stack at its lower
-# edge, because the trunks lie to the right and the straps of Ct and Ccp must pass under the
+# edge, because the trunks lie to the right and the straps of Ccp and Ccn must pass under the
 # capacitors to their right.
 set cap_gap 4.0
 set cap_y [expr {$y + 8.0}]
@@ -190,16 +210,16 @@ proc place_cap {name top bottom side edge} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# Mirror the compensation capacitors about the axis, with Ct to the left of Ccp
-lassign [place_cap Ccp outp ccp -1 [expr {$axis - $cap_gap / 2}]] ccp_left
-place_cap Ccn outn ccn 1 [expr {$axis + $cap_gap / 2}]
-place_cap Ct trim vdd -1 [expr {$ccp_left - $cap_gap}]
+# Mirror the compensation capacitors about the axis, with Ct to the right of Ccn above the trunks
+place_cap Ccp outp ccp -1 [expr {$axis - $cap_gap / 2}]
+lassign [place_cap Ccn outn ccn 1 [expr {$axis + $cap_gap / 2}]] ccn_left ccn_bottom ccn_right
+place_cap Ct trim vdd 1 [expr {$ccn_right + $cap_gap}]
 
 run_trunks
 
 # Label the ports on their trunks, in the schematic's order
 set ports {
-    vdd vss inp inn outp outn vcmfb vbp vbn vbr vbc vbo track trim o1n_drive o1p_drive o1n o1p
+    vdd vss inp inn outp outn vcmfb vbp vbn vbr vbc vbo o1n_drive o1p_drive o1n o1p
 }
 label_trunks $ports [llength $ports]
 
