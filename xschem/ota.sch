@@ -6,7 +6,7 @@ S {}
 E {}
 T {Two-stage OTA} -1750 -1000 0 0 0.6 0.6 {}
 T {Every PMOS current source on vbp is a whole number of 16u/0.5u units, each carrying one ID13 (M31, the vbp diode, is one unit).} -1750 -930 0 0 0.25 0.25 {}
-T {Figures in brackets are the tt operating point (1.2 V, 27 C) of the ota_op testbench at gain 1 with track high, read from the schematic netlists.} -1750 -890 0 0 0.25 0.25 {}
+T {Figures in brackets are the tt operating point (1.2 V, 27 C) of the ota_op testbench at gain 1, read from the schematic netlists.} -1750 -890 0 0 0.25 0.25 {}
 T {Currents are drain currents and voltages are to vss.} -1750 -850 0 0 0.25 0.25 {}
 T {16 units on vbp
 [271 uA]} 520 -590 0 0 0.2 0.2 {}
@@ -35,48 +35,48 @@ o1 = vbo they carry
 most of what Mz needs
 and leave Mtr a small
 trim share
-[15.4 uA each]} -400 300 0 0 0.2 0.2 {}
-T {[30.9 uA]} -180 -260 0 0 0.2 0.2 {}
+[15.9 uA each]} -400 300 0 0 0.2 0.2 {}
+T {[31.8 uA]} -180 -260 0 0 0.2 0.2 {}
 T {copies the sensed current
-[31.2 uA]} 320 -240 0 0 0.2 0.2 {}
+[32.1 uA]} 320 -240 0 0 0.2 0.2 {}
 T {a third of the bleeds
 [37.7 uA]} 300 310 0 0 0.2 0.2 {}
 T {fixed part
 [145 uA]} -1600 -660 0 0 0.2 0.2 {}
 T {CMFB part, eight times
 the vbc replica
-[338 uA]} -1280 -490 0 0 0.2 0.2 {}
+[351 uA]} -1280 -490 0 0 0.2 0.2 {}
 T {24 fingers of M12's 10u/1u,
 so with o1 at vbo ID7 is
 a ratio of M12's current
-[483 uA]} -1260 410 0 0 0.2 0.2 {}
+[497 uA]} -1260 410 0 0 0.2 0.2 {}
 T {40 fingers of M18's 0.8u/2u,
 the ratio sets gm7 R16 near 7,
 where the PGA's margin spreads
 least over the corners
-[no DC current, VGS 500 mV]} -1020 10 0 0 0.2 0.2 {}
+[no DC current, VGS 498 mV]} -1020 10 0 0 0.2 0.2 {}
 T {1.7 pF} -1200 -110 0 0 0.2 0.2 {}
 T {[145 uA]} 2440 -660 0 0 0.2 0.2 {}
-T {[338 uA]} 2240 -490 0 0 0.2 0.2 {}
-T {[483 uA]} 2260 410 0 0 0.2 0.2 {}
+T {[351 uA]} 2240 -470 0 0 0.2 0.2 {}
+T {[497 uA]} 2260 410 0 0 0.2 0.2 {}
 T {[no DC current]} 2020 90 0 0 0.2 0.2 {}
 T {tail [950 mV]} -530 -420 0 0 0.2 0.2 {}
 T {dn [546 mV]} -700 -245 0 0 0.2 0.2 {}
 T {dp [546 mV]} 1420 -245 0 0 0.2 0.2 {}
-T {[307 mV]} -640 -22 0 0 0.2 0.2 {}
-T {[307 mV]} 1420 -20 0 0 0.2 0.2 {}
-T {cmsense [692 mV]} -230 130 0 0 0.2 0.2 {}
+T {[309 mV]} -640 -22 0 0 0.2 0.2 {}
+T {[309 mV]} 1420 -20 0 0 0.2 0.2 {}
+T {cmsense [690 mV]} -230 130 0 0 0.2 0.2 {}
 T {cmz [609 mV]} 250 130 0 0 0.2 0.2 {}
-T {[601 mV]} -1310 -220 0 0 0.2 0.2 {}
-T {[601 mV]} 2060 -220 0 0 0.2 0.2 {}
-T {ccp [307 mV]} -1090 -40 0 0 0.2 0.2 {}
-T {ccn [307 mV]} 1860 -40 0 0 0.2 0.2 {}
-T {[307 mV]} -1090 430 0 0 0.2 0.2 {}
-T {[307 mV]} 1730 420 0 0 0.2 0.2 {}
+T {[595 mV]} -1310 -220 0 0 0.2 0.2 {}
+T {[595 mV]} 2060 -220 0 0 0.2 0.2 {}
+T {ccp [309 mV]} -1090 -40 0 0 0.2 0.2 {}
+T {ccn [309 mV]} 1860 -40 0 0 0.2 0.2 {}
+T {[309 mV]} -1090 430 0 0 0.2 0.2 {}
+T {[309 mV]} 1730 420 0 0 0.2 0.2 {}
 T {[530 mV]} -800 -330 0 0 0.2 0.2 {}
 T {[530 mV]} 1560 -330 0 0 0.2 0.2 {}
 T {[736 mV]} -1660 -440 0 0 0.2 0.2 {}
-T {[582 mV]} -1460 -440 0 0 0.2 0.2 {}
+T {[576 mV]} -1460 -440 0 0 0.2 0.2 {}
 T {[261 mV]} -670 160 0 0 0.2 0.2 {}
 T {[807 mV]} -1300 70 0 0 0.2 0.2 {}
 T {o1n_drive and o1p_drive are stage 1's drains, o1n and o1p the gates they feed.} -1750 660 0 0 0.25 0.25 {}
@@ -89,31 +89,37 @@ T {output stage, n side} 2060 -780 0 0 0.3 0.3 {}
 T {stage-1 CM trim} 540 -345 0 0 0.3 0.3 {}
 T {adds the trim share
 into Mz
-[6.45 uA]} 430 -150 0 0 0.2 0.2 {}
-T {about 1 pF, holds trim
-through p2 and keeps the
-slow loop well below
-the fast one} 620 -100 0 0 0.2 0.2 {}
+[5.53 uA]} 360 -75 0 0 0.2 0.2 {}
+T {one vbp unit in series
+with Mtr, caps the trim's
+share, so a trim driven to
+a rail at power-up or after
+an overload cannot starve
+stage 1
+[5.53 uA]} 335 -205 0 0 0.2 0.2 {}
+T {about 1 pF, the comparator
+tracks all the time, with no
+gating, and Ct keeps its slow
+loop well below the fast one} 620 -100 0 0 0.2 0.2 {}
 T {the comparator's mirror,
 its density puts trim near
 cmref, so both pairs see
 the same VDS
-[2.10 uA each]} 910 -50 0 0 0.2 0.2 {}
-T {one geometry for both
-pairs, long so that VDS
-barely matters
-[1.05 uA each]} 780 180 0 0 0.2 0.2 {}
-T {o1's CM settles where
-both pairs carry the
-same current, at vbo
-[1.05 uA each]} 1120 180 0 0 0.2 0.2 {}
-T {on while track is high
-(p1 and reset), so trim
-holds through p2
-[4.20 uA]} 1120 240 0 0 0.2 0.2 {}
-T {trim [685 mV]} 900 -150 0 0 0.2 0.2 {}
-T {cmref [641 mV]} 1180 -110 0 0 0.2 0.2 {}
-T {cs [3.48 mV]} 1040 168 0 0 0.2 0.2 {}
+[2.28 uA each]} 910 -50 0 0 0.2 0.2 {}
+T {L of 4u in both pairs,
+so that VDS barely
+matters
+[1.14 uA each]} 780 180 0 0 0.2 0.2 {}
+T {2.5% wider than Ms3 and
+Ms4, which holds o1's CM
+about 1.5 mV above vbo in
+operation and centres the
+output CM on vcm over
+the corners
+[1.14 uA each]} 1120 180 0 0 0.2 0.2 {}
+T {trim [672 mV]} 900 -150 0 0 0.2 0.2 {}
+T {cmref [631 mV]} 1180 -110 0 0 0.2 0.2 {}
+T {[1177 mV]} 570 -150 0 0 0.2 0.2 {}
 N 440 -550 460 -550 {lab=vdd}
 N 460 -580 460 -550 {lab=vdd}
 N 440 -580 460 -580 {lab=vdd}
@@ -274,9 +280,14 @@ N 540 -200 560 -200 {lab=vdd}
 N 540 -230 540 -200 {lab=vdd}
 N 540 -230 560 -230 {lab=vdd}
 N 560 -260 560 -230 {lab=vdd}
-N 560 -170 560 150 {lab=cmz}
+N 560 -170 560 -140 {lab=tsrc}
+N 560 -140 560 -110 {lab=tsrc}
+N 540 -80 560 -80 {lab=vdd}
+N 540 -80 540 -30 {lab=vdd}
+N 560 -50 560 150 {lab=cmz}
 N 320 150 560 150 {lab=cmz}
-N 600 -200 600 -120 {lab=trim}
+N 600 -120 600 -80 {lab=trim}
+N 600 -200 600 -170 {lab=vbp}
 N 600 -120 740 -120 {lab=trim}
 N 740 -170 740 -120 {lab=trim}
 N 740 -260 740 -230 {lab=vdd}
@@ -307,19 +318,35 @@ N 1100 40 1170 40 {lab=cmref}
 N 1170 40 1240 40 {lab=cmref}
 N 1100 40 1100 70 {lab=cmref}
 N 1240 40 1240 70 {lab=cmref}
-N 820 130 820 160 {lab=cs}
-N 960 130 960 160 {lab=cs}
-N 1100 130 1100 160 {lab=cs}
-N 1240 130 1240 160 {lab=cs}
-N 820 160 960 160 {lab=cs}
-N 960 160 1030 160 {lab=cs}
-N 1030 160 1100 160 {lab=cs}
-N 1100 160 1240 160 {lab=cs}
-N 1030 160 1030 220 {lab=cs}
-N 1030 250 1050 250 {lab=vss}
-N 1050 250 1050 280 {lab=vss}
-N 1030 280 1050 280 {lab=vss}
-N 1030 280 1030 500 {lab=vss}
+N 820 100 840 100 {lab=vss}
+N 840 100 840 130 {lab=vss}
+N 820 130 840 130 {lab=vss}
+N 960 100 980 100 {lab=vss}
+N 980 100 980 130 {lab=vss}
+N 960 130 980 130 {lab=vss}
+N 1100 100 1120 100 {lab=vss}
+N 1120 100 1120 130 {lab=vss}
+N 1100 130 1120 130 {lab=vss}
+N 1240 100 1260 100 {lab=vss}
+N 1260 100 1260 130 {lab=vss}
+N 1240 130 1260 130 {lab=vss}
+N 820 130 820 160 {lab=vss}
+N 960 130 960 160 {lab=vss}
+N 1100 130 1100 160 {lab=vss}
+N 1240 130 1240 160 {lab=vss}
+N 820 160 960 160 {lab=vss}
+N 960 160 1030 160 {lab=vss}
+N 1030 160 1100 160 {lab=vss}
+N 1100 160 1240 160 {lab=vss}
+N 1030 160 1030 500 {lab=vss}
+N -540 -150 -520 -150 {lab=vdd}
+N -520 -150 -520 -110 {lab=vdd}
+N 1380 -150 1400 -150 {lab=vdd}
+N 1380 -150 1380 -110 {lab=vdd}
+N -1100 50 -1080 50 {lab=vss}
+N -1080 50 -1080 90 {lab=vss}
+N 1940 50 1960 50 {lab=vss}
+N 1940 50 1940 90 {lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 -550 0 0 {name=M5 l=0.5u w=256u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -560 -300 0 0 {name=M1 l=0.3u w=192u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1420 -300 0 1 {name=M2 l=0.3u w=192u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -346,12 +373,12 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1980 50 0 1 {name=M16n l=2u w=32u ng=40 m=1 model
 C {sg13g2_pr/cap_cmim.sym} 1960 -100 0 0 {name=Ccn model=cap_cmim w=33.7e-6 l=33.7e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=Ms3 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 100 0 0 {name=Ms4 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 100 0 0 {name=Mr1 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1220 100 0 0 {name=Mr2 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1010 250 0 0 {name=Msw l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 100 0 0 {name=Mr1 l=4u w=2.05u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 100 0 0 {name=Mr2 l=4u w=2.05u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1150 -200 0 0 {name=My2 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 910 -200 0 1 {name=Mym2 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 -200 0 1 {name=Mtr l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -200 0 1 {name=Mcl l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -80 0 1 {name=Mtr l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 740 -200 2 0 {name=Ct model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {devices/iopin.sym} -1750 -700 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} -1750 500 0 1 {name=p2 lab=vss}
@@ -365,8 +392,6 @@ C {devices/ipin.sym} -680 150 0 0 {name=p9 lab=vbn}
 C {devices/ipin.sym} -1240 50 0 0 {name=p10 lab=vbr}
 C {devices/ipin.sym} -1750 800 0 0 {name=p11 lab=vbc}
 C {devices/ipin.sym} 1060 100 0 0 {name=p16 lab=vbo}
-C {devices/ipin.sym} 990 250 0 0 {name=p17 lab=track}
-C {devices/iopin.sym} 930 -80 0 0 {name=p18 lab=trim}
 C {devices/opin.sym} -660 0 0 1 {name=p12 lab=o1n_drive}
 C {devices/opin.sym} 1520 0 0 0 {name=p13 lab=o1p_drive}
 C {devices/ipin.sym} -980 450 0 1 {name=p14 lab=o1n}
@@ -378,9 +403,9 @@ C {devices/lab_pin.sym} 400 -550 0 0 {name=l4 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} -780 -225 0 0 {name=l5 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 1640 -225 0 1 {name=l6 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} -580 -150 0 0 {name=l7 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -540 -150 0 1 {name=l8 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -520 -110 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1440 -150 0 1 {name=l9 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1400 -150 0 0 {name=l10 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1380 -110 0 0 {name=l10 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -820 100 0 0 {name=l11 sig_type=std_logic lab=cmz}
 C {devices/lab_pin.sym} 1680 100 0 1 {name=l12 sig_type=std_logic lab=cmz}
 C {devices/lab_pin.sym} 1440 150 0 1 {name=l13 sig_type=std_logic lab=vbn}
@@ -389,12 +414,12 @@ C {devices/lab_pin.sym} -280 250 0 0 {name=l15 sig_type=std_logic lab=o1n}
 C {devices/lab_pin.sym} -20 250 0 1 {name=l16 sig_type=std_logic lab=o1p}
 C {devices/lab_pin.sym} 320 250 0 1 {name=l17 sig_type=std_logic lab=cmz}
 C {devices/lab_pin.sym} -1100 -30 0 0 {name=l18 sig_type=std_logic lab=ccp}
-C {devices/lab_pin.sym} -1100 50 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -1080 90 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2420 -550 0 1 {name=l20 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2220 -550 0 1 {name=l21 sig_type=std_logic lab=vcmfb}
 C {devices/lab_pin.sym} 1960 -30 0 1 {name=l22 sig_type=std_logic lab=ccn}
 C {devices/lab_pin.sym} 2000 50 0 1 {name=l23 sig_type=std_logic lab=vbr}
-C {devices/lab_pin.sym} 1960 50 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1940 90 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 560 -260 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 740 -260 0 1 {name=l26 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 890 -260 0 1 {name=l27 sig_type=std_logic lab=vdd}
@@ -402,9 +427,8 @@ C {devices/lab_pin.sym} 1170 -260 0 1 {name=l28 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 780 100 0 0 {name=l29 sig_type=std_logic lab=o1n}
 C {devices/lab_pin.sym} 920 100 0 0 {name=l30 sig_type=std_logic lab=o1p}
 C {devices/lab_pin.sym} 1200 100 0 0 {name=l31 sig_type=std_logic lab=vbo}
-C {devices/lab_pin.sym} 820 100 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 960 100 0 1 {name=l33 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1100 100 0 1 {name=l34 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1240 100 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1090 -120 0 0 {name=l36 sig_type=std_logic lab=cmref}
-C {devices/lab_pin.sym} 820 160 0 0 {name=l37 sig_type=std_logic lab=cs}
+C {devices/lab_pin.sym} 1090 -120 0 0 {name=l32 sig_type=std_logic lab=cmref}
+C {devices/lab_pin.sym} 930 -80 0 1 {name=l33 sig_type=std_logic lab=trim}
+C {devices/lab_pin.sym} 600 -170 0 1 {name=l34 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 540 -30 0 0 {name=l35 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 560 -140 0 0 {name=l36 sig_type=std_logic lab=tsrc}

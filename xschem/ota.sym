@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -10 80 370 {}
+B 4 -80 -10 80 330 {}
 L 4 -100 10 -80 10 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=vdd dir=inout}
 T {vdd} -75 4 0 0 0.15 0.15 {}
@@ -45,22 +45,16 @@ L 4 -100 230 -80 230 {}
 B 5 -102.5 227.5 -97.5 232.5 {name=vbo dir=in}
 T {vbo} -75 224 0 0 0.15 0.15 {}
 L 4 -100 250 -80 250 {}
-B 5 -102.5 247.5 -97.5 252.5 {name=track dir=in}
-T {track} -75 244 0 0 0.15 0.15 {}
+B 5 -102.5 247.5 -97.5 252.5 {name=o1n_drive dir=out}
+T {o1n_drive} -75 244 0 0 0.15 0.15 {}
 L 4 -100 270 -80 270 {}
-B 5 -102.5 267.5 -97.5 272.5 {name=trim dir=inout}
-T {trim} -75 264 0 0 0.15 0.15 {}
+B 5 -102.5 267.5 -97.5 272.5 {name=o1p_drive dir=out}
+T {o1p_drive} -75 264 0 0 0.15 0.15 {}
 L 4 -100 290 -80 290 {}
-B 5 -102.5 287.5 -97.5 292.5 {name=o1n_drive dir=out}
-T {o1n_drive} -75 284 0 0 0.15 0.15 {}
+B 5 -102.5 287.5 -97.5 292.5 {name=o1n dir=in}
+T {o1n} -75 284 0 0 0.15 0.15 {}
 L 4 -100 310 -80 310 {}
-B 5 -102.5 307.5 -97.5 312.5 {name=o1p_drive dir=out}
-T {o1p_drive} -75 304 0 0 0.15 0.15 {}
-L 4 -100 330 -80 330 {}
-B 5 -102.5 327.5 -97.5 332.5 {name=o1n dir=in}
-T {o1n} -75 324 0 0 0.15 0.15 {}
-L 4 -100 350 -80 350 {}
-B 5 -102.5 347.5 -97.5 352.5 {name=o1p dir=in}
-T {o1p} -75 344 0 0 0.15 0.15 {}
-T {@symname} -40 375 0 0 0.2 0.2 {}
+B 5 -102.5 307.5 -97.5 312.5 {name=o1p dir=in}
+T {o1p} -75 304 0 0 0.15 0.15 {}
+T {@symname} -40 335 0 0 0.2 0.2 {}
 T {@name} -40 -30 0 0 0.2 0.2 {}
