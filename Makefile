@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/
 CORNER ?= tt
 GAIN ?= 8
 
-.PHONY: all netlist logic bench loop test layout crossings model-check sweep-thd clean
+.PHONY: all netlist logic bench loop test layout crossings model-check sweep-thd compare-nulling clean
 
 all: netlist logic layout build/bench/pga_open.spice
 
@@ -109,6 +109,26 @@ crossings: all
 	  signoff sim signoff/crossings.toml func --corner $$corner --at gain=8 \
 	    --out build/crossings/$$corner/func || status=1; \
 	done; exit $$status
+
+# Triode nulling devices against fixed rppd resistors of their resistance at tt, on the schematic,
+# outside CI. Every run goes on after a failed one, and the target fails at the end if any failed.
+NULLING_CORNERS := tt,ss,ss_cold,ff,ff_hot
+compare-nulling: netlist logic build/bench/pga_open.spice
+	@status=0; for design in tracking fixed; do \
+	  swap=""; zero=ota_op; \
+	  if [ $$design = fixed ]; then \
+	    swap="-D ota_schematic=spice/ota_fixed_nulling.spice"; zero=fixed_zero; \
+	  fi; \
+	  echo "== $$design nulling"; \
+	  signoff sim signoff/pga.toml $$zero --schematic -j 3 --corner $(NULLING_CORNERS) $$swap \
+	    --out build/compare_nulling/$$design/zero || status=1; \
+	  signoff sim signoff/pga.toml loop --schematic -j 3 --corner $(NULLING_CORNERS) --at gain=1 \
+	    $$swap --out build/compare_nulling/$$design/loop || status=1; \
+	  signoff sim signoff/pga.toml settle --schematic -j 3 --corner $(NULLING_CORNERS) --at gain=8 \
+	    $$swap --out build/compare_nulling/$$design/settle || status=1; \
+	done; \
+	tclsh tools/nulling_table.tcl build/compare_nulling || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build spec
