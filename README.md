@@ -195,8 +195,11 @@ shortest bench at the corners where the ranges cross (see the crossings record i
 model-check CORNER=ss` draws the real-number model's parameters from the transistors at that corner,
 runs the model in Icarus and compares the two (see the model's guide in `doc/`). `make sweep-thd`
 runs the transistor THD record at gains 1 and 8 at tt and ff_hot, outside CI, and the THD sweep
-record in `doc/` keeps its figures. `python3 tools/plots.py` runs the benches behind the datasheet's
-curves and draws them into `doc/` (it needs matplotlib, which CI does not use).
+record in `doc/` keeps its figures. `make compare-nulling` runs the gain-1 loop and gain-8 settling
+at the five corners on the schematic, for the OTA and for a bench-only reference with fixed poly
+nulling resistors, outside CI (see the nulling comparison in `doc/`). `python3 tools/plots.py` runs
+the benches behind the datasheet's curves and draws them into `doc/` (it needs matplotlib, which CI
+does not use).
 
 | Configuration | Kind | What it judges |
 |---|---|---|
