@@ -12,8 +12,7 @@ xdec vcm vss cap_cmim w=81.5u l=81.5u
 
 xbias vdd vss vbp vbn vbr vbc vcmi vbo bias
 
-* CM trim tracking, as in p1
-xota vdd vss gp gn outp outn vcmfb vbp vbn vbr vbc vbo vdd trim s1n s1p s1n s1p ota
+xota vdd vss gp gn outp outn vcmfb vbp vbn vbr vbc vbo s1n s1p s1n s1p ota
 
 * Tian probes between the network (sump, sumn) and the OTA's inputs (gp, gn)
 vip gp sump dc 0 ac 0
