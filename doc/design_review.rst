@@ -167,3 +167,121 @@ at one corner.
      - Row figures come from nodes. Device-level figures are in ``ota_op``, whose rows run on the
        schematic in their own configuration.
      - every row on the extracted OTA and bias
+
+Review of the signed-off landing
+--------------------------------
+
+The landing that signed off the whole PGA, the drawn OTA and the drawn bias at five corners was
+reviewed by reading its netlists and benches and by short runs of them. E1 is its finding on the
+nulling scheme. Its findings on common-mode recovery, layout symmetry, the noise band and the make
+target (E2 to E7) are taken up with the common-mode recovery work and are not part of this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - gm7 R16 spread 20.5% over the corners and the zero moved from 1.08 to 1.42 times the gain-1
+       crossover. Stage 1's CM loop set the bleed current from the tail current, so ID7 followed the
+       tail (19.9 to 24.8 times ID13). The tail was not a ratio of ID13 either, because it ran
+       near triode at 1.08 V (7.6 mV at ss, 1.08 V, 85 C with bcs passives), and M7's overdrive
+       moved gm7/ID7 from 12.4 to 20 /V.
+     - serious
+     - A slow CM trim holds stage 1's output CM at vbo, the gate of M12 in the nulling stack, so
+       ID7 is 24 times M12's current. M7, M12 and the vbc replica M32 share M12's 10u/1u finger,
+       and M18 and M16 share a denser 0.8u/2u finger. vcmi comes from a PMOS diode on vdd, so the
+       tail keeps its room at every supply, and vbp's diode is fed by a copy of M13.
+     - ``ota_op`` (rows gm7_r16 and their spread, o1_offset, sat_margin); ``loop`` (pm_cm,
+       stage 1's CM loop in both phases); the crossings record
+
+Review of the stage-1 CM loop change
+------------------------------------
+
+Before the change was built, its description and netlists were reviewed with only the
+specification and the plan. The review ran its own decks of the two cells with the kit's models
+(operating points at the 13 corners, return ratios with every CM path in place, transients of an
+overload, a summing-node CM step and start-up) and reported five faults. The change was then
+corrected. G1 to G3 are faults that the build itself met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A 0.3 V overdrive at gain 8 for one p2 (ss and ff_hot), or a 150 mV rise of the summing-node
+       CM at ss_cold, drove the trim so far that its share of the bleed current starved stage 1.
+       Both M7 turned off, both outputs went to vdd, and o1 took 400 to 640 ns to recover.
+     - serious
+     - Mcl, one vbp unit in series with the trim device Mtr, caps the trim's share at one unit,
+       about three times its nominal share. In the same decks of the review, rerun on the final
+       netlists, o1 falls to 0.23 V (ss) and 0.19 V (ff_hot) instead of 0.06 and 0.03 V, the output
+       CM peaks at 0.67 and 0.73 V instead of 1.08 V, and after the CM step the output CM peaks at
+       0.99 V, where the landing before this change reached 1.06 V in the same deck. o1 is still
+       25 to 31 mV low 265 ns after the overload ends, while the trim returns.
+     - the review's overload and CM-step decks; recovery rows of their own come with the
+       common-mode recovery work
+   * - F2
+     - At the top of the swing at 1.08 V (an output at vcm + 0.3 V) M6b has 1 to -30 mV of
+       VDS - VDSsat at ff_hot and the bcs crossings, and the gain there falls to 64 to 65.5 dB.
+     - minor
+     - Not fixed. A wider M6b doubles the gate capacitance on vcmfb, which the CMFB's refresh must
+       already drive, and it raises vbc, which moves the replica's error at high supply. The THD
+       estimate of the review stays at -82 dBc or better.
+     - ``thd`` (thd_g4), ``func`` at gain 8
+   * - F3
+     - gm7 R16 is not set by ratios alone. At tt the supply moves it from 8.75 (1.08 V) to 9.19
+       (1.32 V), because M7 sits at VDS = vdd/2 while M12 sits at its own VGS, and the first
+       netlists' trim comparator left o1 up to 5.9 mV from vbo.
+     - minor
+     - The comparator's pairs are long (4 um) with a mirror that puts both pairs' drains near one
+       voltage, so o1 sits 3.1 mV or less from vbo in ``ota_op``. gm7 R16 spreads 4.9% over the five
+       corners. The supply term stays.
+     - ``ota_op`` rows o1_offset and gm7_r16 with their spread
+   * - F4
+     - At ss, 1.08 V, 85 C with bcs passives M11, the pg copy that fed the vbr stack, kept 6.7 mV
+       of VDS - VDSsat.
+     - minor
+     - M11 is a vbp unit, whose overdrive is lower. It keeps 68 mV or more at the five corners and
+       13.7 mV at that crossing (2.9 mV as a pg copy).
+     - ``ota_op`` row m11_margin; the crossings record
+   * - F5
+     - A settling step from vcm to +0.5 V on each output at 1.08 V drives M6 and M7 into triode,
+       and settles in 174 ns at ss.
+     - serious
+     - Already so in the bench: the step runs from one sample at -0.5 V to the next at +0.5 V
+       differential, so each output stays within 0.25 V of vcm.
+     - ``settle`` (settle_g8)
+   * - G1
+     - With the trim comparator switched on only in p1, its PMOS mirror turned off slowly and
+       leaked about 25 mV onto the trim in every p2, and the trim nulled o1 in p1, where its
+       level differs from p2's. The output CM sat 19.6 mV below vcm at ss.
+     - serious
+     - The comparator tracks all the time, and Mcl caps the trim's share (F1).
+     - ``func`` (vocm_err)
+   * - G2
+     - The vbc replica M32 sees vbc as its VDS, which rises with the supply, while M7 sees vdd/2.
+       With the trim nulling o1 against vbo, the output CM read -8.7 mV at ss and +20.0 mV at ff.
+     - serious
+     - The comparator's reference pair is 2.5% wider than its sense pair, which holds o1 about
+       1.5 mV above vbo in operation and centres the output CM over the corners. Two crossings stay
+       beyond 20 mV (see the crossings record).
+     - ``func`` (vocm_err) at every gain and corner; ``cmstart``
+   * - G3
+     - With the zero at 1.2 times the gain-1 crossover, the PGA's gain-1 margin spread 8.6 deg over
+       the corners (ss 102.0, ff 93.4 deg), over the 8 deg limit. The MIM corner moves the zero
+       against the crossover by about 12% either way, and the sampler's switches add phase that
+       grows with speed, both toward a lower margin at ff.
+     - serious
+     - The zero sits near 3 times the crossover (M16 at 40 fingers) and Cc is 1.7 pF, so the
+       spread is 6.2 deg on the schematic. The zero row's 1.1 to 1.3 stays open.
+     - ``loop`` (pm_dm rows and their spread goals)

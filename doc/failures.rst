@@ -393,3 +393,82 @@ Model bench stopped on the planted feedback-capacitor fault
    at any corner instead of a failing one. A wrong gain is a figure and not a broken run, so the check
    was removed. ``signoff sim signoff/pga.toml model --corner tt`` on a patched copy then read
    model_gain_err 50.09%, and e -50.06%, -50.04% and -50.03% at gains 4, 2 and 1.
+
+gm7 R16 tracking, with stage 1's CM referenced to the bias (E1)
+   The entry above ends where the fix begins: o1 must be set against a copy of M7 and not by the
+   tail. Stage 1's CM loop now has a slow trim that holds o1's CM at vbo, the gate of M12 in the
+   nulling stack. Three sizings of the stack were tried first in a deck of the bias alone, with
+   M7's gate on vbo and gm7 R16 read as gm7 over M16's drain conductance at the five corners:
+
+   ===============================================================  ======
+   Stack                                                            Spread
+   ===============================================================  ======
+   1: M12, M18, M7 and M16 all in M13's 5u/1u finger (one level)    13.4%
+   2: as 1, with M18 and M16 in a 2.5u/1u finger                    9.1%
+   3: M12 and M7 in 10u/1u, M18 and M16 in 2.5u/2u                  1.8%
+   ===============================================================  ======
+
+   The triode conductance of M16 over the transconductance of M18 at the same VGS moves by 13% from
+   -40 to 85 C at one inversion level, less at higher density and longer L. Stack 3 left M11 out of
+   saturation, and with M7's drain at the output CM rather than at vbo every stack lost about 7%,
+   because M7's current rises with its VDS (about 50% per volt at L = 1 um). The kept stack has
+   M18 and M16 in a 0.8u/2u finger (five and forty fingers). In the OTA, ``ota_op`` on the
+   schematic reads gm7 R16 from 5.54 (ff_hot) to 5.82 (ss_cold), 4.9% of the mean. The supply term
+   stays: M7 sees vdd/2 where M12 sees its own VGS.
+
+Trim comparator offset from its drain voltages
+   The first trim comparator compared sense devices on o1 with reference devices on vbo through a
+   PMOS mirror, each pair at the drain voltage of a different node. o1 settled 2 to 15 mV from vbo,
+   and gm7 R16 spread 10% with it. NMOS cascodes on vbr would have fixed the drains but left no room
+   at 1.08 V. The pairs are now 4 um long, and the mirror (2u/2u) and the trim device's density put
+   both pairs' drains within a few tens of mV of each other, so ``ota_op`` reads o1 within 2.3 mV of
+   vbo before the deliberate offset of the entry on the output CM below.
+
+Stage 1 starved after an overload (F1)
+   The trim adds its current to the bleeds through Mz. In the review's deck, a 0.3 V overdrive for
+   one p2 pulled the trim down by 0.25 V, the bleeds then took more than the pair gave, both M7
+   turned off and both outputs reached vdd, and o1 took 400 to 640 ns to return. A 150 mV rise of the
+   summing-node CM at ss_cold did the same. Switching the comparator off in p2 kept the trim still
+   through an overload but not through the CM step (G1 below ended that attempt). Mcl, one vbp unit
+   in series with Mtr, now caps the trim's share at about three times its nominal share, so no
+   position of the trim can starve stage 1. In the same decks o1 falls to 0.23 V at ss and the output
+   CM peaks at 0.67 V, and the trim takes about 1 us to return.
+
+Trim switched by the phases (G1)
+   With the comparator on only while the output short is closed (p1 and reset), its PMOS mirror
+   turned off slowly at each p2 and leaked about 25 mV onto the trim, and the trim nulled o1 in p1,
+   where o1 sits 2 to 3 mV from its p2 level. ``func`` at gain 8 on the extracted cells read the output
+   CM 19.6 mV below vcm at ss. A pull-up on the mirror stopped the leak, and ``func`` on the schematic
+   then read 22.5 mV at ff. The comparator now tracks all the time.
+
+Output CM against the vbc replica at high supply (G2)
+   The vbc replica M32 runs at VDS = vbc, which rises one for one with the supply, while M7 runs at
+   vdd/2, and M7's current rises with its VDS. With o1 nulled at vbo, ``func`` at gain 8 on the
+   schematic read the output CM 8.7 mV below vcm at ss and 20.0 mV above it at ff. A wider M6b and
+   M33b (the review's fix for F2) made ff worse (24.8 mV), because vbc rose with them. The
+   comparator's reference pair is now 2.5% wider than its sense pair, which holds o1 about 1.5 mV
+   above vbo in operation and moves the output CM down by about 5 mV. ``func`` at gain 8 on the
+   extracted cells then read 15.9 mV at ff and 13.5 mV at ss. The ff crossing with wcs passives and
+   the ss crossing with bcs passives remain beyond 20 mV (see the crossings record).
+
+Margin spread with the zero at 1.2 times the crossover (G3)
+   With the nulling zero near 1.2 times the gain-1 crossover of ``ota_op``'s network (M16 at 24
+   fingers, 1.03 to 1.44 times), the whole PGA's gain-1 margin read 102.0 deg at ss and 93.4 deg at
+   ff in ``loop``, a spread of 8.6 deg against the 8 deg limit. Two effects push the same way. The
+   MIM corner moves the zero against the crossover by about 12% either way (tt with bcs MIM alone
+   reads 1.37 where tt reads 1.21), because the feedback factor holds the input pair's gate
+   capacitance beside Cs and Cf. The sampler's switches add phase that grows with the loop's speed.
+   The attempts, each at ss and ff on the schematic (gain 1):
+
+   ==================================================  ============  ======================
+   Change                                              Spread (deg)  Settling at ss, gain 8
+   ==================================================  ============  ======================
+   M16 24 fingers, Cc 1.5 pF                           8.6           not run
+   1: M16 27 fingers, Cc 1.8 pF                        6.3           128.3 ns
+   2: M16 36 fingers, Cc 1.5 pF                        6.4           106.4 ns
+   3, kept: M16 40 fingers, Cc 1.7 pF                  6.2           117.6 ns
+   ==================================================  ============  ======================
+
+   The kept design places the zero at 2.7 to 3.7 times ``ota_op``'s crossover. The project's own
+   aim of 1.1 to 1.3 times stays open in ``signoff/pending``, because a zero set by device
+   conductance against a MIM Cc cannot follow the MIM corner's move of the crossover.
