@@ -8,7 +8,7 @@ buys, you can compare the OTA with a reference whose M16p and M16n are replaced 
 resistors of the kit (``spice/ota_fixed_nulling.spice``). The reference has the same subcircuit name,
 ports and other devices. It is used only by benches and is not a mode of the product.
 
-Each fixed resistor is 2 um wide and 5.8 um long, which gives 784.5 ohm at tt against the 784.1 ohm
+Each fixed resistor is 2 um wide and 5.86 um long, which gives 792.3 ohm at tt against the 793 ohm
 that ``ota_op`` reads as 1/gds of M16p at tt. The width holds the kit's 0.01 um width mismatch to
 0.5% of R.
 
@@ -48,11 +48,10 @@ missing. It goes on after a failed run and fails at the end if any run failed. I
 Run of 2026-12-26
 -----------------
 
-The figures below come from one run of ``make compare-nulling`` on 2026-12-26 at commit 3938a22. It
-took 11 min 45 s of wall time and 29 min 32 s of CPU time. The OTA and the bias were simulated from
-their design netlists (``tests/cases/ota.spice`` and ``tests/cases/bias.spice`` copied over
-``build/netlist/``), because the OTA sheet was being redrawn, so xschem's netlists and the extracted
-cells were not simulated. Every run finished.
+The figures below come from one run of ``make compare-nulling`` on 2026-12-26 at commit 46dd6de,
+whose OTA is the one with stage 1's CM trim on vbo. It took 9 min 44 s of wall time, beside a run of
+``make crossings`` on the same machine. The OTA and the bias were simulated from xschem's netlists
+of their sheets. Every run finished.
 
 .. list-table:: Triode nulling (tracking) against fixed rppd resistors, schematic
    :header-rows: 1
@@ -65,59 +64,61 @@ cells were not simulated. Every run finished.
      - Settling, tracking (ns)
      - Settling, fixed (ns)
    * - tt
-     - 3.18
-     - 3.20
-     - 88.6
+     - 3.11
+     - 3.14
+     - 88.4
      - 87.5
-     - 95.1
-     - 92.8
+     - 96.6
+     - 94.5
    * - ss
-     - 2.81
-     - 3.52
-     - 92.2
+     - 2.73
+     - 3.45
+     - 92.0
      - 88.1
-     - 117.6
-     - 113.5
+     - 119.0
+     - 115.2
    * - ss_cold
-     - 3.38
-     - 4.47
-     - 92.2
+     - 3.28
+     - 4.38
+     - 91.9
      - 87.1
-     - 109.5
-     - 106.4
+     - 112.4
+     - 109.8
    * - ff
-     - 3.77
-     - 3.02
-     - 86.0
+     - 3.71
+     - 2.97
+     - 85.9
      - 87.7
-     - 82.9
-     - 81.8
+     - 84.3
+     - 83.3
    * - ff_hot
-     - 3.01
-     - 3.00
-     - 89.4
+     - 2.95
+     - 2.95
+     - 89.2
      - 88.5
-     - 106.4
-     - 103.6
+     - 107.6
+     - 105.1
    * - Spread (greatest - least)
-     - 0.96
-     - 1.47
-     - 6.2
-     - 1.4
+     - 0.99
+     - 1.43
+     - 6.1
+     - 1.5
      - 34.7
-     - 31.8
+     - 31.9
 
 What tracking buys
 ------------------
 
-Tracking holds gm7 R16 between 5.35 (ss) and 5.69 (ff). The fixed resistor reads 705 to 867 ohm
-over the corners, following the kit's passives and the temperature, and gm7 R16 then moves from
-4.55 (ss_cold) to 6.76 (ff). The zero's place over the crossover spreads by 0.96 with tracking
-against 1.47 with the fixed resistor, and the farthest zero moves in from 4.47 to 3.77 times the
-crossover.
+Tracking holds gm7 R16 between 5.54 (ff_hot) and 5.82 (ss_cold), 4.9% of its mean. The fixed
+resistor reads 712 to 875 ohm over the corners, following the kit's passives and the temperature,
+and gm7 R16 then moves from 4.71 (ss_cold) to 6.92 (ff). The zero's place over the crossover
+spreads by 0.99 with tracking against 1.43 with the fixed resistor, and the farthest zero moves in
+from 4.38 to 3.71 times the crossover.
 
-Tracking does not narrow the phase margin or the settling time. The zero sits at 2.8 times the
-crossover or more in both OTAs, and the phase margin spreads by 6.2 deg with tracking against 1.4 deg
-with the fixed resistor. Every margin is 86 deg or more. The fixed resistor settles 1.1 to 4.1 ns
-faster at every corner, and the spread of the settling time is much the same in both (34.7 and
-31.8 ns). Both OTAs meet the 60 deg and 150 ns limits at every corner of this run.
+Tracking does not narrow the phase margin or the settling time. The zero sits at 2.7 times the
+crossover or more in both OTAs, and the phase margin spreads by 6.1 deg with tracking against 1.5 deg with the fixed resistor. This run does not separate
+the causes of that spread; Design failures, under the margin spread with the zero at 1.2 times the
+crossover, names the two that were measured (the MIM corner's move of the crossover and the
+sampler's switches). Every margin is 85.9 deg or more. The fixed resistor settles 1.0 to 3.8 ns faster at every corner, and the spread of the
+settling time is much the same in both (34.7 and 31.9 ns). Both OTAs meet the 60 deg and 150 ns
+limits at every corner of this run.

@@ -229,21 +229,23 @@ deck, match their schematics in LVS, and keep every NMOS within 20 um of a subst
 
 The OTA's nulling resistors M16 are triode NMOS biased so that gm7 times R16 is held by W/L ratios.
 `make compare-nulling` runs the OTA against a bench-only reference whose M16 are fixed rppd
-resistors of the same 784 ohm at tt, on the schematic at the five corners. The table comes from the
-run of 2026-12-26 on commit 3938a22 with the OTA and bias from their design netlists, as the Nulling
-comparison record says under Run of 2026-12-26. Spread is the greatest value less the least.
+resistors of the same 793 ohm at tt, on the schematic at the five corners. The table comes from the
+run of 2026-12-26 on commit 46dd6de, as the Nulling comparison record says under Run of 2026-12-26.
+Spread is the greatest value less the least.
 
 | Corner | Zero over crossover, tracking | Zero over crossover, fixed | PM gain 1, tracking (deg) | PM gain 1, fixed (deg) | Settling gain 8, tracking (ns) | Settling gain 8, fixed (ns) |
 |---|---|---|---|---|---|---|
-| tt | 3.18 | 3.20 | 88.6 | 87.5 | 95.1 | 92.8 |
-| ss | 2.81 | 3.52 | 92.2 | 88.1 | 117.6 | 113.5 |
-| ss_cold | 3.38 | 4.47 | 92.2 | 87.1 | 109.5 | 106.4 |
-| ff | 3.77 | 3.02 | 86.0 | 87.7 | 82.9 | 81.8 |
-| ff_hot | 3.01 | 3.00 | 89.4 | 88.5 | 106.4 | 103.6 |
-| Spread | 0.96 | 1.47 | 6.2 | 1.4 | 34.7 | 31.8 |
+| tt | 3.11 | 3.14 | 88.4 | 87.5 | 96.6 | 94.5 |
+| ss | 2.73 | 3.45 | 92.0 | 88.1 | 119.0 | 115.2 |
+| ss_cold | 3.28 | 4.38 | 91.9 | 87.1 | 112.4 | 109.8 |
+| ff | 3.71 | 2.97 | 85.9 | 87.7 | 84.3 | 83.3 |
+| ff_hot | 2.95 | 2.95 | 89.2 | 88.5 | 107.6 | 105.1 |
+| Spread | 0.99 | 1.43 | 6.1 | 1.5 | 34.7 | 31.9 |
 
-Tracking narrows the spread of the zero's place over the crossover, but not that of the phase margin
-or the settling time, and the fixed resistor settles 1 to 4 ns faster at every corner.
+Tracking holds gm7 R16 within 4.9% of its mean where the fixed resistor lets it move from 4.71 to
+6.92, and it narrows the spread of the zero's place over the crossover. It does not narrow the
+spread of the phase margin or of the settling time, and the fixed resistor settles 1 to 4 ns faster
+at every corner.
 
 ## Known limits
 
