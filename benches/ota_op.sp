@@ -78,6 +78,8 @@ let margins[24] = abs(@n.xota.xmy2.nsg13_lv_pmos[vds]) - abs(@n.xota.xmy2.nsg13_
 let margins[25] = abs(@n.xota.xmym2.nsg13_lv_pmos[vds]) - abs(@n.xota.xmym2.nsg13_lv_pmos[vdss])
 let margins[26] = abs(@n.xota.xmtr.nsg13_lv_pmos[vds]) - abs(@n.xota.xmtr.nsg13_lv_pmos[vdss])
 let sat_margin_mv = vecmin(margins) * 1000
+* the tail's own room, which the ratio ID7/ID13 needs
+let m5_margin_mv = margins[0] * 1000
 
 * nulling stack: M16's overdrive on both sides, read from its own gate, and M11's room
 let veff16p = @n.xota.xm16p.nsg13_lv_nmos[vgs] - @n.xota.xm16p.nsg13_lv_nmos[vth]
@@ -102,6 +104,7 @@ let vocm_mv = (v(outp) + v(outn)) / 2 * 1000
 let vcm_mv = v(vcm) * 1000
 setplot const
 let sat_margin_mv = op1.sat_margin_mv
+let m5_margin_mv = op1.m5_margin_mv
 let veff16_mv = op1.veff16_mv
 let vsd11_mv = op1.vsd11_mv
 let m11_margin_mv = op1.m11_margin_mv
@@ -151,6 +154,7 @@ echo "vcm_mv = $&vcm_mv"
 echo "cc_ff = $&cc_ff"
 echo "ugf_mhz = $&ugf_mhz"
 echo "sat_margin_mv = $&sat_margin_mv"
+echo "m5_margin_mv = $&m5_margin_mv"
 echo "veff16_mv = $&veff16_mv"
 echo "vsd11_mv = $&vsd11_mv"
 echo "m11_margin_mv = $&m11_margin_mv"
