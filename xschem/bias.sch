@@ -40,10 +40,11 @@ T {the vbp diode, one unit
 T {M6a over eight
 [18.2 uA]} 1740 -380 0 0 0.2 0.2 {}
 T {M6b over eight
-[42.5 uA]} 1940 -380 0 0 0.2 0.2 {}
+[41.6 uA]} 1940 -380 0 0 0.2 0.2 {}
 T {M7 over eight in M12's
-finger, gate on vbo
-[60.7 uA]} 1740 200 0 0 0.2 0.2 {}
+finger, gate on vbo, 1.2%
+narrow to centre the output CM
+[59.8 uA]} 1740 200 0 0 0.2 0.2 {}
 T {one ID13
 [15.5 uA]} 2140 -380 0 0 0.2 0.2 {}
 T {long, and the low density
@@ -82,7 +83,7 @@ T {n13 [363 mV]} -10 40 0 0 0.2 0.2 {}
 T {nrb [88.5 mV]} 560 245 0 0 0.2 0.2 {}
 T {kick [3.10 mV]} 1030 -70 0 0 0.2 0.2 {}
 T {[736 mV]} 1430 -20 0 0 0.2 0.2 {}
-T {[581 mV]} 1730 -20 0 0 0.2 0.2 {}
+T {[584 mV]} 1730 -20 0 0 0.2 0.2 {}
 T {[261 mV]} 2130 -20 0 0 0.2 0.2 {}
 T {[530 mV]} 2430 -20 0 0 0.2 0.2 {}
 T {[807 mV]} 3230 -20 0 0 0.2 0.2 {}
@@ -288,7 +289,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1400 150 0 0 {name=M30 l=1u w=5u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -250 0 0 {name=M31 l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -250 0 0 {name=M33a l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -250 0 0 {name=M33b l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 150 0 0 {name=M32 l=1u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 150 0 0 {name=M32 l=1u w=29.64u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -250 0 0 {name=M34 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 150 0 0 {name=M35 l=2u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 150 0 0 {name=M36a l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -16,7 +16,7 @@ XM30 vbp n13 vss vss sg13_lv_nmos w=5u l=1u ng=1 m=1
 XM31 vbp vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 m=1
 XM33a vbc vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 m=1
 XM33b vbc vbc vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=1
-XM32 vbc vbo vss vss sg13_lv_nmos w=30u l=1u ng=3 m=1
+XM32 vbc vbo vss vss sg13_lv_nmos w=29.64u l=1u ng=3 m=1
 XM34 vbn pg vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=1
 XM35 vbn vbn vss vss sg13_lv_nmos w=20u l=2u ng=1 m=1
 XM36a vcmi n13 vss vss sg13_lv_nmos w=5u l=1u ng=1 m=1
