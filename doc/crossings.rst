@@ -5,8 +5,12 @@ The five CI corners sit at the ends of process, supply, temperature and passives
 Before the corners count as closed, each block's shortest bench also runs once at the corners where
 those ranges cross. The crossing corners are defined in ``signoff/crossings.toml``, which includes
 the whole PGA's configuration, and ``make crossings`` runs them. The figures below come from one
-run of ``make crossings`` on 2026-12-25 at commit 7ae16dd, with the OTA and the bias extracted
-except in ``ota_op``, which reads device probes and runs with ``--schematic``.
+run of ``make crossings`` on 2026-12-26 at commit 46dd6de, the OTA with stage 1's CM trim on vbo,
+with the OTA and the bias extracted except in ``ota_op``, which reads device probes and runs with
+``--schematic``. ``ota_op`` was run again at the eight crossings at commit 0a145a5, whose only
+change prints the tail M5's own margin, and its columns come from that run. ``func`` was run again
+at the eight crossings at commit a1eaec1, after the vbc replica's centring (Design failures, output
+CM at gains 1 and 2 at ff), and the gain error and output CM columns come from that run.
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -60,7 +64,8 @@ except in ``ota_op``, which reads device probes and runs with ``--schematic``.
 The benches are ``sampler_ron`` (switch Ron times C per unit, at most 2 ns, and the input switch's
 spread, at most 0.2 ns), ``cmfb_block`` (the CMFB's error), ``ctrl_gates`` (the gate netlist against
 the phase table), ``ota_loop`` (the OTA's gain-1 margin, at least 60 deg), ``ota_op`` (stage 1's
-saturation margin, at least 50 mV, and the zero over the crossover, 1.0 to 1.5), ``startup`` (1 us
+least saturation margin over its devices, at least 50 mV, the tail M5's own, M11's in the bias, at
+least 50 mV, the zero over the crossover, 1.1 to 1.3, gm7 R16 and ID7/ID13), ``startup`` (1 us
 ramp and dead state, at most 10 us) and ``func`` at gain 8 (gain error at most 1%, output CM within
 20 mV of vcm).
 
@@ -72,97 +77,149 @@ ramp and dead state, at most 10 us) and ``func`` at gain 8 (gain error at most 1
      - CMFB error (mV)
      - Logic errors
      - OTA margin (deg)
-     - Saturation margin (mV)
+     - Stage 1 margin (mV)
+     - Tail M5 (mV)
+     - M11 (mV)
      - Zero over crossover
+     - gm7 R16
+     - ID7/ID13
      - Start-up (us)
      - Gain error (%)
-     - Output CM error (mV)
+     - Output CM less vcm (mV)
    * - ff_hot_high
      - 0.231, 0.021
      - 3.5
      - 0
-     - 92.9
-     - 61.3
-     - 1.24
-     - 0.024
-     - 0.43
-     - 3.3
+     - 85.9
+     - 74.1
+     - 140.4
+     - 374.4
+     - **2.95**
+     - 5.68
+     - 34.5
+     - 0.048
+     - 0.40
+     - 3.1
    * - tt_hot
      - 0.323, 0.035
      - 3.7
      - 0
-     - 91.4
-     - 83.9
-     - 1.18
-     - 0.025
-     - 0.42
-     - 0.6
+     - 86.4
+     - 70.7
+     - 126.6
+     - 205.2
+     - **2.92**
+     - 5.62
+     - 31.5
+     - 0.057
+     - 0.44
+     - -8.3
    * - ss_cold_high
      - 0.265, 0.033
      - 4.9
      - 0
-     - 94.9
-     - 144.2
-     - 1.13
-     - 0.025
+     - 86.6
+     - 77.8
+     - 77.8
+     - 294.5
+     - **3.09**
+     - 5.89
+     - 33.2
+     - 0.061
      - 0.26
-     - 10.1
+     - 6.1
    * - ss_hot_bcs
      - 0.524, 0.076
      - 4.5
      - 0
-     - 88.9
-     - **7.6**
-     - 1.32
-     - 0.018
-     - 0.48
-     - 3.0
+     - 86.2
+     - 60.3
+     - 118.4
+     - **13.7**
+     - **3.13**
+     - 5.65
+     - 27.3
+     - 0.060
+     - 0.54
+     - **-27.4**
    * - ff_hot_bcs
      - 0.311, 0.035
      - 3.5
      - 0
-     - 90.6
-     - 50.6
-     - 1.42
-     - 0.021
-     - 0.52
-     - 10.1
+     - 85.3
+     - **49.2**
+     - 130.1
+     - 153.9
+     - **3.37**
+     - 5.62
+     - 30.9
+     - 0.048
+     - 0.56
+     - -16.2
    * - ff_cold_wcs
      - 0.186, 0.011
      - 3.8
      - 0
-     - 98.1
-     - 123.3
-     - 1.12
-     - 0.024
-     - 0.27
-     - 8.6
+     - 86.8
+     - 79.4
+     - 79.4
+     - 466.2
+     - **3.30**
+     - 5.78
+     - 38.5
+     - 0.056
+     - 0.25
+     - 18.8
    * - tt_wcs
      - 0.323, 0.033
      - 3.7
      - 0
-     - 95.2
-     - 113.0
-     - 1.12
-     - 0.027
+     - 87.6
+     - 92.6
+     - 92.6
+     - 265.4
+     - **2.95**
+     - 5.65
+     - 33.1
+     - 0.067
      - 0.34
-     - 4.9
+     - 1.0
    * - tt_bcs
      - 0.273, 0.030
      - 4.6
      - 0
-     - 91.0
-     - 105.2
-     - 1.39
-     - 0.024
-     - 0.37
-     - 2.6
+     - 85.0
+     - 91.2
+     - 108.8
+     - 217.4
+     - **3.32**
+     - 5.70
+     - 31.5
+     - 0.050
+     - 0.38
+     - -6.4
 
-Every block works at every crossing. One figure misses its row: at ss with bcs passives, 1.08 V and
-85 C, stage 1's tail M5 keeps only 7.6 mV of VDS - VDSsat against the 50 mV that stage 1 is
-designed to, because the low passives raise the constant-gm currents while the low supply and the
-slow devices take the most headroom. The gain error there is still 0.48%. The case is listed in
-``signoff/pending`` (crossing_ss_hot_bcs). A vcmi that follows vdd minus the pair's VSG gives the
-tail its room at every corner and crossing, but moves the output CM by up to 21 mV, so the design
-keeps the present vcmi. The three attempts are recorded in Design failures, under the tail out of
-room. ff with bcs passives at 1.08 V and 85 C meets the margin with 0.6 mV to spare.
+The tail M5 keeps 77.8 mV of VDS - VDSsat or more at every crossing (118.4 mV at ss, 1.08 V, 85 C
+with bcs passives, where the landing before this change kept 7.6 mV), because vcmi now follows
+vdd less a PMOS VSG. gm7 R16 stays between 5.62 and 5.89 at the crossings. Every block works at
+every crossing, and four figures miss their rows:
+
+- The output CM is 27.4 mV below vcm at ss, 1.08 V, 85 C with bcs passives, against 20 mV (3.0 mV
+  in the landing before this change). The vbc replica sees its own drain voltage where M7 sees the
+  output CM, so the output CM's error moves with the supply: it reads 18.8 mV above vcm at ff,
+  1.32 V, -40 C with wcs passives, 46 mV from the ss crossing, and no centring meets both by more
+  than a few mV (Design failures, output CM against the vbc replica at high supply). Before the
+  centring the two read 23.9 mV below and 21.6 mV above vcm.
+- M11 in the bias keeps 13.7 mV of VDS - VDSsat at ss, 1.08 V, 85 C with bcs passives, against the
+  50 mV of its row at the five corners (design review, F4).
+- Stage 1's least margin is 49.2 mV at ff, 1.08 V, 85 C with bcs passives, 0.8 mV short of 50 mV.
+  The device is the input pair's series PMOS M1c and M2c, whose gate is on vss: its room is about
+  its own VSG less o1, and o1 now sits at vbo.
+- The zero sits at 2.92 to 3.37 times the crossover at every crossing, outside the project's 1.1 to
+  1.3, as at the five corners (Design failures, margin spread with the zero at 1.2 times the
+  crossover).
+
+Each is listed in ``signoff/pending``. The gain error is 0.56% or less at every crossing. The power
+at ff, 1.32 V, 85 C reads 2.85 mW; the power row bounds the typical corner only (1.82 mW at tt in
+``func`` at commit a1eaec1), so ``make crossings`` prints that row as missed there without a row of the
+specification being missed.

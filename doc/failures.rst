@@ -472,3 +472,40 @@ Margin spread with the zero at 1.2 times the crossover (G3)
    The kept design places the zero at 2.7 to 3.7 times ``ota_op``'s crossover. The project's own
    aim of 1.1 to 1.3 times stays open in ``signoff/pending``, because a zero set by device
    conductance against a MIM Cc cannot follow the MIM corner's move of the crossover.
+
+Output CM after reset with o1 held at vbo (cm_start)
+   With stage 1's output nulled at vbo, ``cmstart`` on the extracted cells read the output CM
+   21.6 mV below vcm at ss and 20.7 mV above it at ff from the fourth p2 after reset, against the
+   project's 20 mV (9.99 mV at ff in the landing before this change). The static error that the
+   CMFB must build up on vcmfb after reset grew: ``func`` reads 13.5 mV at ss and 15.9 mV at ff,
+   and vcmfb starts each run at vbc and reaches its place over several periods (the review's E2).
+   Two terms set the static error, each with the supply: the vbc replica's drain sits at vbc where
+   M7's sits at the output CM (entry G2 above), and the trim comparator's offset, which moves o1 by
+   about 5 mV over the corners as the trim's voltage moves against cmref. Three attempts, in
+   scratch copies of commit 0a145a5 on the schematic, with ``ota_op`` (its DC model of the CMFB)
+   and ``cmstart`` (start 0) at tt, ss, ss_cold, ff and ff_hot:
+
+   1. The comparator's pairs at 4u/8u and its mirror at 4u/8u, the reference 5% wider than the
+      sense pair to centre the output CM. o1's offset then spreads 2.3 mV instead of 3.7 mV, and
+      ``cmstart`` reads 18.4 mV at ss and 17.7 mV at ff. But gm7 R16 then spreads 6.7% (5.49 at ss
+      to 5.87 at ff) against the 5% goal. The old comparator's offset, o1 higher at low supply,
+      had offset M7's own supply term (M7's VDS is vdd/2 where M12's is its VGS, design review
+      F3), and the output CM needs the opposite. Not kept.
+   2. An NMOS cascode on the replica M32 to hold its drain near vdd/2. At 1.08 V vbc is 0.45 V,
+      below vdd/2, so a cascode can only lower M32's VDS, and ``ota_op``'s output CM error moved by
+      under 2 mV. Not kept.
+   3. As a measure of the cure, M32's drain held at exactly vdd/2 by an ideal source and its current
+      copied into vbc. ``ota_op``'s output CM error then spread 12.2 mV over the five corners
+      instead of 23.0 mV. Holding the replica's drain at the output CM needs an amplifier that
+      servoes vbc, which is a change of the architecture and waits for its own review.
+
+   The row stays unmet in ``signoff/pending``. After the replica's centring in the entry below,
+   ``cmstart`` on the extracted cells reads 26.0 mV at ss and 16.2 mV at ff (commit a1eaec1). The
+   common-mode recovery work (the review's E2 and E3) takes it up with the CMFB's speed.
+
+Output CM at gains 1 and 2 at ff
+   ``func`` on the extracted cells read the output CM 20.9 mV (gain 1) and 20.7 mV (gain 2) above
+   vcm at ff, against 20 mV, where gain 8 read 15.9 mV; at ss it read 9.4 to 13.5 mV below vcm over
+   the gains. The vbc replica M32 is now 1.2% narrower (29.64u), which lowers the output CM by about
+   3.2 mV at every corner and gain. ``func`` at the five corners and four gains on the extracted
+   cells then read 17.7 mV at most (ff, gain 1; commit a1eaec1).

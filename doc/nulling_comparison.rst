@@ -48,9 +48,9 @@ missing. It goes on after a failed run and fails at the end if any run failed. I
 Run of 2026-12-26
 -----------------
 
-The figures below come from one run of ``make compare-nulling`` on 2026-12-26 at commit 46dd6de,
-whose OTA is the one with stage 1's CM trim on vbo. It took 9 min 44 s of wall time, beside a run of
-``make crossings`` on the same machine. The OTA and the bias were simulated from xschem's netlists
+The figures below come from one run of ``make compare-nulling`` on 2026-12-26 at commit a1eaec1,
+whose OTA is the one with stage 1's CM trim on vbo. It took about 9 min 45 s of wall time, beside a
+run of ``func`` at the crossings on the same machine. The OTA and the bias were simulated from xschem's netlists
 of their sheets. Every run finished.
 
 .. list-table:: Triode nulling (tracking) against fixed rppd resistors, schematic
@@ -64,19 +64,19 @@ of their sheets. Every run finished.
      - Settling, tracking (ns)
      - Settling, fixed (ns)
    * - tt
-     - 3.11
+     - 3.12
      - 3.14
      - 88.4
-     - 87.5
-     - 96.6
-     - 94.5
+     - 87.4
+     - 96.7
+     - 94.7
    * - ss
      - 2.73
      - 3.45
      - 92.0
      - 88.1
-     - 119.0
-     - 115.2
+     - 119.1
+     - 115.3
    * - ss_cold
      - 3.28
      - 4.38
@@ -89,36 +89,36 @@ of their sheets. Every run finished.
      - 2.97
      - 85.9
      - 87.7
-     - 84.3
-     - 83.3
+     - 84.5
+     - 83.5
    * - ff_hot
      - 2.95
      - 2.95
      - 89.2
      - 88.5
-     - 107.6
+     - 107.7
      - 105.1
    * - Spread (greatest - least)
      - 0.99
      - 1.43
      - 6.1
-     - 1.5
-     - 34.7
-     - 31.9
+     - 1.4
+     - 34.6
+     - 31.8
 
 What tracking buys
 ------------------
 
 Tracking holds gm7 R16 between 5.54 (ff_hot) and 5.82 (ss_cold), 4.9% of its mean. The fixed
 resistor reads 712 to 875 ohm over the corners, following the kit's passives and the temperature,
-and gm7 R16 then moves from 4.71 (ss_cold) to 6.92 (ff). The zero's place over the crossover
+and gm7 R16 then moves from 4.71 (ss_cold) to 6.91 (ff). The zero's place over the crossover
 spreads by 0.99 with tracking against 1.43 with the fixed resistor, and the farthest zero moves in
 from 4.38 to 3.71 times the crossover.
 
 Tracking does not narrow the phase margin or the settling time. The zero sits at 2.7 times the
-crossover or more in both OTAs, and the phase margin spreads by 6.1 deg with tracking against 1.5 deg with the fixed resistor. This run does not separate
+crossover or more in both OTAs, and the phase margin spreads by 6.1 deg with tracking against 1.4 deg with the fixed resistor. This run does not separate
 the causes of that spread; Design failures, under the margin spread with the zero at 1.2 times the
 crossover, names the two that were measured (the MIM corner's move of the crossover and the
 sampler's switches). Every margin is 85.9 deg or more. The fixed resistor settles 1.0 to 3.8 ns faster at every corner, and the spread of the
-settling time is much the same in both (34.7 and 31.9 ns). Both OTAs meet the 60 deg and 150 ns
+settling time is much the same in both (34.6 and 31.8 ns). Both OTAs meet the 60 deg and 150 ns
 limits at every corner of this run.

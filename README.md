@@ -8,10 +8,14 @@ the front-end PGA of a 12-bit converter clocked at 2 MS/s, runs from one 1.2 V s
 The input is sampled on the bottom plates of a cap_cmim array during p1 and moved onto a fixed
 feedback capacitor during p2, so the output in p2 is G times the sampled input. The amplifier is a
 PMOS-input two-stage Miller OTA whose nulling resistors are triode sg13_lv devices. Their gate bias
-comes from the same constant-gm beta-multiplier that sets every transconductance, so gm7 times RC,
-and with it the nulling zero's place against the unity-gain frequency, is fixed by W/L ratios over
-process and temperature. A switched-capacitor CMFB holds the output common mode, and a small block of
-logic registers the gain code and gates the phases onto the switches.
+comes from a stack in the same constant-gm beta-multiplier that sets every transconductance, and a
+slow trim in stage 1's common-mode loop holds stage 1's output at vbo, the gate voltage of that
+stack's M12, so that stage 2's M7 runs at a fixed multiple of the bias current and gm7 times R16 is
+set by W/L ratios: it stays within 4.9% of its mean over the five corners (the schematic's rows in
+the CI run below). The zero sits at 2.7 to 3.7 times the gain-1 crossover, and that ratio still
+moves with the MIM capacitors' corner, because the feedback factor weighs the MIM Cs and Cf against
+the input pair's gate capacitance (see the design failures). A switched-capacitor CMFB holds the output common mode, and a small block of logic
+registers the gain code and gates the phases onto the switches.
 
 ```
  inp ──┐   ┌───────────────────────┐  sump   ┌──────────────┐  outp ──┬── 1 pF next stage
@@ -20,11 +24,12 @@ logic registers the gain code and gates the phases onto the switches.
        ├──►│ sampler (n side)      ├────────►│  two-stage,  ├──────►  outn ── 1 pF
  inn ──┘   └───────▲───────────────┘  sumn   │  triode RC   │
                    │ switch controls         └──▲───────▲───┘
- p1 p1e p2 p2e ─►┌─┴────────┐                   │vcmfb  │ vbp vbn vbr vbc
+ p1 p1e p2 p2e ─►┌─┴────────┐                   │vcmfb  │ vbp vbn vbr vbc vbo
  g1 g0 rst_n ───►│ pga_ctrl │   ┌──────┐        │       │
                  └──────────┘   │ cmfb ├────────┘  ┌────┴───────────────┐
                   outp outn vcm►│  SC  │◄── vbc ───┤ bias: constant-gm, │
-                                └──────┘           │ start-up, vcmi     │
+                                └──────┘           │ start-up, vcmi,    │
+                                                   │ nulling stack      │
                                                    └────────────────────┘
 ```
 
@@ -38,12 +43,12 @@ names the run it comes from. The Status column says where each figure comes from
 sampler, the CMFB and the logic run from their schematics, so signoff's own table calls such a row
 "met on the schematic". The extracted netlists that the PGA's benches simulate are Magic's, written
 by `signoff extract`, with the fingers of each device joined into one instance with a multiplier
-(`tools/merge_devices.tcl`, run by `make layout`): the OTA's 185 fingers become 22 devices with the
-same wiring capacitance, which cut each PGA bench's simulation time by about a quarter (func 23%,
-loop 28%, thd 23% against the run of 2026-12-25 on b0309e9). On the drawn OTA and bias in their
-gain-1 network, the two netlists give the same operating point, gain and noise to within 2e-7 of
-each figure (`tests/merge_devices.test`, whose bound is 1e-5; a merge that loses two fingers of the
-tail fails it). The
+(`tools/merge_devices.tcl`, run by `make layout`): the OTA's 296 fingers become 29 devices with the
+same wiring capacitance. On the OTA of that time (185 fingers as 22 devices) the merge cut each PGA
+bench's simulation time by about a quarter (func 23%, loop 28%, thd 23% against the run of
+2026-12-25 on b0309e9). On the drawn OTA and bias in their gain-1 network, the two netlists give the
+same operating point, gain and noise to within 2e-8 of each figure (`tests/merge_devices.test` on
+commit 0a145a5, whose bound is 1e-5; a merge that loses two of the tail's 32 fingers fails it). The
 drawn OTA's and bias's own configurations sign off on Magic's netlist as written. The model's rows compare the real-number model with that circuit at the same
 corner. The rows below the locked ones are the project's own. The SNDR of the model's 4096-sample
 record (a stretch row that gates nothing) misses 62 dB at every corner, because the input-referred
@@ -283,6 +288,6 @@ OpenROAD, KLayout and the flow scripts for these two benches.
 | model | the real-number SystemVerilog model of the PGA and its Icarus testbench (`tools/model_bench.tcl` draws its parameters) |
 | benches | ngspice testbenches, one for each row, and block benches |
 | tools | the THD spectrum, the open-loop netlist for the loop and noise benches, the LU.b measurement, the model's bench, the bench timer, the datasheet's plots and results tables |
-| tests | unit tests (`tclsh tests/all.tcl`), their cases, the netlists that the redrawn schematics are proved equal to (fixtures), and the planted faults |
+| tests | unit tests (`tclsh tests/all.tcl`), their cases (among them the hand-written netlists that the OTA and bias sheets must netlist to), the netlists that the redrawn CMFB and sampler sheets are proved equal to (fixtures), and the planted faults |
 | signoff | the sign-off configurations, the locked limits, the crossing corners and the pending list |
 | doc | datasheet, model guide, design review, design failures, crossings, THD sweep, CI time, plots and layout pictures |

@@ -3,13 +3,16 @@
 hodo-gain is a fully differential switched-capacitor programmable-gain amplifier for IHP SG13G2. You
 place it in front of a 12-bit converter sampling at 2 MS/s. It samples the differential input in one
 phase and hands the converter G times that sample at the end of the next, with G set to 1, 2, 4 or 8
-by two static pins. It runs from one 1.2 V supply on sg13_lv devices, draws about 1.4 mW, and settles
+by two static pins. It runs from one 1.2 V supply on sg13_lv devices, draws about 1.8 mW, and settles
 a gain-8 step to 0.1% within 150 ns at every corner.
 
 Inside are a sampler on each side (a capacitor array of 1, 1, 2 and 4 units with one feedback unit),
 a PMOS-input two-stage Miller OTA, a switched-capacitor CMFB, a constant-gm bias with its own
 start-up, and a small block of logic that registers the gain code and gates the phases onto the
-switches. The OTA and the bias are drawn and extracted; the sampler, the CMFB and the logic are
+switches. The OTA's nulling resistors are triode NMOS biased from a stack in the bias cell, and a
+slow trim in stage 1's common-mode loop holds stage 1's output at the gate voltage of that stack's
+M12, so that stage 2 runs at a fixed multiple of the bias current and gm7 times R16 is set by W/L
+ratios. The OTA and the bias are drawn and extracted; the sampler, the CMFB and the logic are
 simulated from their schematics and gate netlist.
 
 ## Pins
@@ -217,8 +220,8 @@ outside the phase timing of the operating conditions.
 
 | Cell | Area | Notes |
 |---|---|---|
-| ota | 17,653 um2 | input pair common-centroid with dummies, stage 2's halves mirrored about the axis |
-| bias | 4,734 um2 | beta multiplier's 1:4 pair interdigitated, RB one rppd |
+| ota | 21,168 um2 | input pair common-centroid with dummies, stage 2's halves mirrored about the axis, each nulling device folded into halves in two rows |
+| bias | 4,679 um2 | beta multiplier's 1:4 pair interdigitated, RB one rppd |
 
 Every port is labelled on metal in each cell's top level. Both cells have zero DRC errors in the kit's
 deck, match their schematics in LVS, and keep every NMOS within 20 um of a substrate tie.
@@ -230,20 +233,20 @@ deck, match their schematics in LVS, and keep every NMOS within 20 um of a subst
 The OTA's nulling resistors M16 are triode NMOS biased so that gm7 times R16 is held by W/L ratios.
 `make compare-nulling` runs the OTA against a bench-only reference whose M16 are fixed rppd
 resistors of the same 793 ohm at tt, on the schematic at the five corners. The table comes from the
-run of 2026-12-26 on commit 46dd6de, as the Nulling comparison record says under Run of 2026-12-26.
+run of 2026-12-26 on commit a1eaec1, as the Nulling comparison record says under Run of 2026-12-26.
 Spread is the greatest value less the least.
 
 | Corner | Zero over crossover, tracking | Zero over crossover, fixed | PM gain 1, tracking (deg) | PM gain 1, fixed (deg) | Settling gain 8, tracking (ns) | Settling gain 8, fixed (ns) |
 |---|---|---|---|---|---|---|
-| tt | 3.11 | 3.14 | 88.4 | 87.5 | 96.6 | 94.5 |
-| ss | 2.73 | 3.45 | 92.0 | 88.1 | 119.0 | 115.2 |
+| tt | 3.12 | 3.14 | 88.4 | 87.4 | 96.7 | 94.7 |
+| ss | 2.73 | 3.45 | 92.0 | 88.1 | 119.1 | 115.3 |
 | ss_cold | 3.28 | 4.38 | 91.9 | 87.1 | 112.4 | 109.8 |
-| ff | 3.71 | 2.97 | 85.9 | 87.7 | 84.3 | 83.3 |
-| ff_hot | 2.95 | 2.95 | 89.2 | 88.5 | 107.6 | 105.1 |
-| Spread | 0.99 | 1.43 | 6.1 | 1.5 | 34.7 | 31.9 |
+| ff | 3.71 | 2.97 | 85.9 | 87.7 | 84.5 | 83.5 |
+| ff_hot | 2.95 | 2.95 | 89.2 | 88.5 | 107.7 | 105.1 |
+| Spread | 0.99 | 1.43 | 6.1 | 1.4 | 34.6 | 31.8 |
 
 Tracking holds gm7 R16 within 4.9% of its mean where the fixed resistor lets it move from 4.71 to
-6.92, and it narrows the spread of the zero's place over the crossover. It does not narrow the
+6.91, and it narrows the spread of the zero's place over the crossover. It does not narrow the
 spread of the phase margin or of the settling time, and the fixed resistor settles 1 to 4 ns faster
 at every corner.
 
