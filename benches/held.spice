@@ -5,6 +5,7 @@ vhsum nhsum 0 {vdd/4}
 vhfb nhfb 0 {vdd/2}
 vhldp nhldp 0 {vdd/2}
 vhldn nhldn 0 {vdd/2}
+vhtrim nhtrim 0 {vdd/2}
 
 * Bench-side DC paths for the nodes that only capacitors hold: the summing nodes and vcmfb in p2,
 * vcmfb and the next-stage capacitors in p1. Each is an ideal inductor in series with a resistor.
@@ -24,6 +25,11 @@ lhldp xfix.ldp nhlp 1n
 rhldp nhlp nhldp 1t noisy=0
 lhldn xfix.ldn nhln 1n
 rhldn nhln nhldn 1t noisy=0
+
+* The OTA's CM trim integrates stage 1's CM over whole periods, rectified by the signal, which a DC
+* solution cannot reproduce, so the held analyses tie it to the transient's level as well.
+lhtrim xota.trim nhtr 1n
+rhtrim nhtr nhtrim 1t noisy=0
 
 * Register state of a run at this gain: gain code loaded and reset released. A DC solution leaves a
 * latch in either state and ignores .nodeset here, so each register's holding node (net5 of the kit's
