@@ -17,6 +17,10 @@ vg1 g1s 0 {g1v}
 vg0 g0s 0 {g0v}
 vlocal nlocal 0 {local_cm_loop}
 
+* Newton's first guess for vcmi, a PMOS diode below vdd: at ss_cold with the drawn cells the
+* transient's operating point fails without it (gmin and source stepping both give up)
+.nodeset v(vcmi)={0.44*vdd}
+
 * Phases and reset: the DC values give the reset state in p1 for the transient that finds the held
 * levels, and the control block alters them to each held phase
 vp1 p1s 0 dc {vdd} pulse({vdd} 0 237.5n 0.1n 0.1n 264.9n 500n)

@@ -82,6 +82,7 @@ itp 0 sump dc 0 ac 0
 
 .control
 save v(vdd) v(outp) v(outn) v(inp) v(inn) v(ntemp) v(sump) v(sumn) v(vcmfb) v(xfix.ldp) v(xfix.ldn)
++ v(xota.trim)
 tran 0.5n 8u 0 2n
 let vod = v(outp) - v(outn)
 let vid_in = v(inp) - v(inn)
@@ -147,6 +148,7 @@ meas tran sum_p1 find sumcm at=4.733u
 meas tran fb_p1 find v(vcmfb) at=4.733u
 meas tran ldp_p1 find v(xfix.ldp) at=4.733u
 meas tran ldn_p1 find v(xfix.ldn) at=4.733u
+meas tran trim_p2 find v(xota.trim) at=4.484u
 set sum_p2_value = "$&sum_p2"
 set fb_p2_value = "$&fb_p2"
 set ocm_p2_value = "$&ocm_p2"
@@ -154,8 +156,10 @@ set sum_p1_value = "$&sum_p1"
 set fb_p1_value = "$&fb_p1"
 set ldp_p1_value = "$&ldp_p1"
 set ldn_p1_value = "$&ldn_p1"
+set trim_p2_value = "$&trim_p2"
 
-* hold p2: summing nodes and vcmfb tied to the transient's levels, registers to a run
+* hold p2: summing nodes, vcmfb and the OTA's CM trim tied to the transient's levels, registers
+* to a run
 alter vp1 dc = 0
 alter vp1e dc = 0
 alter vp2 dc = $vdd_value
@@ -165,14 +169,17 @@ alter vhsum dc = $sum_p2_value
 alter vhfb dc = $fb_p2_value
 alter vhldp dc = $ldp_p1_value
 alter vhldn dc = $ldn_p1_value
+alter vhtrim dc = $trim_p2_value
 alter lhp 1g
 alter lhn 1g
 alter lhfb 1g
 alter lhldp 1g
 alter lhldn 1g
+alter lhtrim 1g
 alter rhp 1
 alter rhn 1
 alter rhfb 1
+alter rhtrim 1
 alter rset_run 1k
 alter rset_code1 1k
 alter rset_code0 1k

@@ -509,3 +509,16 @@ Output CM at gains 1 and 2 at ff
    the gains. The vbc replica M32 is now 1.2% narrower (29.64u), which lowers the output CM by about
    3.2 mV at every corner and gain. ``func`` at the five corners and four gains on the extracted
    cells then read 17.7 mV at most (ff, gain 1; commit a1eaec1).
+
+Loop bench without an operating point at ss_cold
+   In the CI run on commit 6c2a987, ``loop`` at ss_cold, gains 1, 2 and 4, with the drawn cells found
+   no operating point for its transient: gmin and source stepping both failed, with ngspice naming
+   vcmi. The same deck with M32 at its former width failed the same way, so the vbc centring did not
+   cause it. The bench now gives Newton a first guess for vcmi (0.44 vdd, where the PMOS diode puts
+   it); ``loop`` at the five corners and four gains then ran, and ss_cold at gain 1 read 88.7 deg.
+
+Model bench's held state without the trim tied
+   The model bench's noise step holds p2 with the summing nodes and vcmfb tied, but not the OTA's CM
+   trim, which the noise and loop benches tie since the trim was added. In the same CI run its held
+   state sat 12.6 mV (ff) and 11.1 mV (ff_hot) from the transient, beyond its 10 mV check, and the
+   bench drew no model. It now ties the trim as the noise bench does, and reads 0.43 and 0.56 mV.
