@@ -5,59 +5,79 @@ Every transient bench simulates the whole PGA on transistors, with the OTA and t
 and the logic on the kit's cells, one ngspice thread a run. signoff runs the simulations side by
 side on all the machine's cores.
 
-In the CI run of 2026-12-26 on commit 6640c92, on eight cores with the machine to itself, the whole
-of CI took 1,762 s, within the 30-minute aim. The PGA's spec check took 1,350 s of wall time for
-10,632 s of simulation, and its planted faults 310 s more. Building, the unit tests, the drawn OTA
-and bias with DRC, LVS, extraction and their own rows and faults, and the schematic's device rows
-took the other 100 s or so.
+In the CI run of 2026-12-26 on commit 9f7d9e1, on eight cores with the machine to itself, the whole
+of CI took 1,971 s, 171 s over the 30-minute aim, which ``signoff/pending`` lists again. The PGA's
+spec check took 1,525 s of wall time for 12,023 s of simulation, and its planted faults 323 s more.
+Building, the unit tests, the drawn OTA and bias with DRC, LVS, extraction and their own rows and
+faults, and the schematic's device rows took the rest.
 
-.. list-table:: Wall time of each bench in that run, summed over its runs
+The run on 6640c92 took 1,762 s, with 10,632 s of simulation. Since then the OTA has gained stage
+1's CM trim and its comparator, and the merged OTA holds 29 devices where it held 22. Every bench of
+the whole PGA ran longer in this run (loop 19%, func 21%, noise 26%, settle 35%); no run here
+separates how much of that the new devices cost. No bench was shortened.
+
+.. list-table:: Wall time of each bench in that run, summed over its runs, beside the run on 6640c92
    :header-rows: 1
 
    * - Bench
      - Runs
      - Seconds
+     - Seconds on 6640c92
    * - thd
      - 5
+     - 2,773
      - 2,529
    * - gainerr
      - 50
+     - 2,710
      - 2,498
    * - loop
      - 20
+     - 2,001
      - 1,676
    * - func
      - 20
+     - 1,906
      - 1,576
    * - model
      - 5
+     - 808
      - 754
    * - cmstart
      - 10
+     - 530
      - 513
    * - noise
      - 5
+     - 457
      - 362
    * - ctrl_gates
      - 5
+     - 309
      - 311
    * - settle
      - 5
+     - 260
      - 193
    * - sampler_ron
      - 5
+     - 110
      - 93
    * - startup
      - 10
+     - 103
      - 75
    * - flow
      - 1
+     - 45
      - 42
    * - logic
      - 1
      - 8
+     - 8
    * - vcmfb_sweep
      - 5
+     - 3
      - 2
 
 How it came down

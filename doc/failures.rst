@@ -371,6 +371,11 @@ Noise above the 90 uV aim at ss_cold, three attempts
    with the OTA's current and compensation scaled to keep the settling, which is a redesign of the
    core. The design is unchanged and the aim stays open with its best figure, 92.9 uV.
 
+   The aim is met since stage 1's CM loop was referenced to the bias: in the CI run of 2026-12-26 on
+   commit 9f7d9e1 ``noise`` reads 86.4 uV at ss_cold on the drawn cells (88.2 uV on the schematic in
+   a run at the same circuit before the vbc centring), and 76.7 to 86.4 uV over the five corners.
+   No run here separates which part of that change lowered it.
+
 Switch-control edges from the flow's port buffers
    The first routed pga_ctrl drove every control output through the sg13g2_buf_1 that the flow
    places at each port, and the edges on the 200 fF switch loads reached 1.31 ns at the slow corner

@@ -54,108 +54,113 @@ corner. The rows below the locked ones are the project's own. The SNDR of the mo
 record (a stretch row that gates nothing) misses 62 dB at every corner, because the input-referred
 noise of about 77 uV at gain 8 limits a 75 mV peak input to about 57 dB (see the design failures).
 
-In that run `signoff run` ended SIGNOFF PASS on the whole PGA, the drawn OTA and the drawn bias, and
-SIGNOFF OPEN on the schematic's device rows, where the spread of gm7 times R16 is the only open item.
+In that run `signoff run` ended SIGNOFF PASS on the drawn OTA and the drawn bias, and SIGNOFF OPEN
+on the whole PGA and on the schematic's device rows, each with one open item. On the PGA it is a
+row of the project's own: from the fourth p2 after reset the output CM is 26.0 mV below vcm at ss,
+against 20 mV. Holding stage 1's output at vbo made the static error that the CMFB must build up
+after reset larger, and the one attempt that met the row lost gm7 R16's 5% (see the design failures,
+under the output CM after reset). In steady state the output CM is within 17.7 mV of vcm at every
+corner and gain. On the schematic it is the zero's place, 2.73 to 3.71 times the gain-1 crossover
+against the project's 1.1 to 1.3: with the zero near 1.2 times the crossover the gain-1 margin
+spread 8.6 deg over the corners, against 8 deg. gm7 times R16, the product that the nulling scheme
+holds by W/L ratios, spreads 4.88% of its mean over the five corners, within the project's 5% goal.
 
-Noise has the least room. It reads 90.8 uV at ss_cold against its 100 uV limit (92.9 uV there with
-every cell from its schematic), above the 90 uV that the design aims at so that extraction of the
-rest of the PGA can still add summing-node capacitance. The estimate integrates from 100 kHz, because
-current noise into the summing nodes only builds up from reset to the end of p2 (see the design
-failures). The aim stays open after three recorded attempts, because the sampled term alone is
-70 uV and only larger sampling capacitors would bring the total down. gm7 times R16, the product that the
-nulling scheme means to fix by W/L ratios, still spreads 20.5% across the corners against the
-project's 5% goal, so the zero moves from 1.08 to 1.42 times the gain-1 crossover. That goal is open
-after five recorded attempts. At the crossing corners every block works, and one figure misses its
-row: stage 1's tail keeps 7.6 mV of saturation margin at ss, 1.08 V, 85 C with low passives (see the
-crossings record in `doc/`). A vcmi that follows vdd fixes that room but moves the output CM by up
-to 21 mV, so it stays open after three recorded attempts.
+Noise reads 86.4 uV at ss_cold against its 100 uV limit, within the 90 uV that the design aims at so
+that extraction of the rest of the PGA can still add summing-node capacitance. The estimate
+integrates from 100 kHz, because current noise into the summing nodes only builds up from reset to
+the end of p2 (see the design failures). At the crossing corners every block works, and stage 1's
+tail keeps 77.8 mV of saturation margin or more; four figures miss their rows there, the output CM at
+ss, 1.08 V, 85 C with low passives among them (see the crossings record in `doc/`). Seven of the
+fifty mismatch runs of `gainerr` found their operating point only through ngspice's transient
+fallback, which signoff notes. Every figure not met is listed in `signoff/pending`.
 
 ### Whole PGA
 
 <!-- results pga -->
-From the CI run of 2026-12-26 on commit 6640c92 (make test on a clean clone with an empty HOME, signoff 1.6c, 1,762 s).
+From the CI run of 2026-12-26 on commit 9f7d9e1 (make test on a clean clone with an empty HOME, signoff 1.6c, 1,971 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain error (slope of a positive and a negative input) of the whole PGA at 2 MS/s, each gain, typical corner | at most 1 | 0.35409 | % | tt gain=8 | 0.13929 | 0.35409 | met, OTA and bias extracted |
-| Gain error (slope of a positive and a negative input) of the whole PGA at 2 MS/s, each gain | at most 1 | 0.47939 | % | ff_hot gain=8 | 0.11495 | 0.47939 | met, OTA and bias extracted |
-| Supply power of the whole PGA at 2 MS/s | at most 2.4 | 1.441 | mW | tt gain=8 | 1.441 | 1.441 | met, OTA and bias extracted |
-| Settling of a 1 V differential step to within 1 mV, gain 8 | at most 150 | 107.94 | ns | ss | 79.326 | 107.94 | met, OTA and bias extracted |
-| Differential phase margin, gain 1, tt | at least 60 | 92.853 | deg | tt gain=1 | 92.853 | 92.853 | met, OTA and bias extracted |
-| Differential phase margin, gain 1, ss | at least 60 | 97.363 | deg | ss gain=1 | 97.363 | 97.363 | met, OTA and bias extracted |
-| Differential phase margin, gain 1, ss_cold | at least 60 | 97.006 | deg | ss_cold gain=1 | 97.006 | 97.006 | met, OTA and bias extracted |
-| Differential phase margin, gain 1, ff | at least 60 | 91.722 | deg | ff gain=1 | 91.722 | 91.722 | met, OTA and bias extracted |
-| Differential phase margin, gain 1, ff_hot | at least 60 | 93.948 | deg | ff_hot gain=1 | 93.948 | 93.948 | met, OTA and bias extracted |
-| Differential phase margin, gain 2, tt | at least 60 | 94.037 | deg | tt gain=2 | 94.037 | 94.037 | met, OTA and bias extracted |
-| Differential phase margin, gain 2, ss | at least 60 | 97.737 | deg | ss gain=2 | 97.737 | 97.737 | met, OTA and bias extracted |
-| Differential phase margin, gain 2, ss_cold | at least 60 | 97.525 | deg | ss_cold gain=2 | 97.525 | 97.525 | met, OTA and bias extracted |
-| Differential phase margin, gain 2, ff | at least 60 | 92.849 | deg | ff gain=2 | 92.849 | 92.849 | met, OTA and bias extracted |
-| Differential phase margin, gain 2, ff_hot | at least 60 | 95.424 | deg | ff_hot gain=2 | 95.424 | 95.424 | met, OTA and bias extracted |
-| Differential phase margin, gain 4, tt | at least 60 | 93.871 | deg | tt gain=4 | 93.871 | 93.871 | met, OTA and bias extracted |
-| Differential phase margin, gain 4, ss | at least 60 | 96.409 | deg | ss gain=4 | 96.409 | 96.409 | met, OTA and bias extracted |
-| Differential phase margin, gain 4, ss_cold | at least 60 | 96.53 | deg | ss_cold gain=4 | 96.53 | 96.53 | met, OTA and bias extracted |
-| Differential phase margin, gain 4, ff | at least 60 | 92.861 | deg | ff gain=4 | 92.861 | 92.861 | met, OTA and bias extracted |
-| Differential phase margin, gain 4, ff_hot | at least 60 | 95.043 | deg | ff_hot gain=4 | 95.043 | 95.043 | met, OTA and bias extracted |
-| Differential phase margin, gain 8, tt | at least 60 | 92.917 | deg | tt gain=8 | 92.917 | 92.917 | met, OTA and bias extracted |
-| Differential phase margin, gain 8, ss | at least 60 | 94.508 | deg | ss gain=8 | 94.508 | 94.508 | met, OTA and bias extracted |
-| Differential phase margin, gain 8, ss_cold | at least 60 | 94.666 | deg | ss_cold gain=8 | 94.666 | 94.666 | met, OTA and bias extracted |
-| Differential phase margin, gain 8, ff | at least 60 | 92.181 | deg | ff gain=8 | 92.181 | 92.181 | met, OTA and bias extracted |
-| Differential phase margin, gain 8, ff_hot | at least 60 | 93.729 | deg | ff_hot gain=8 | 93.729 | 93.729 | met, OTA and bias extracted |
-| Lowest common-mode loop phase margin (CMFB in both phases, any local CM loop) | at least 50 | 78.047 | deg | ss_cold gain=1 | 78.047 | 92.636 | met, OTA and bias extracted |
-| THD at gain 4, 1.2 Vpp differential output, 64-sample transistor record | at most -60 | -81.295 | dBc | ff_hot | -85.452 | -81.295 | met, OTA and bias extracted |
-| Magnitude of the gain error (slope) at gain 8 under mismatch | at most 1 | 0.54924 | % | ff_hot sample 2 | 0.22318 | 0.54924 | met, OTA and bias extracted |
-| Input-referred noise at gain 8 and 85 C, estimated from .noise plus kT/C | at most 100 | 90.761 | uV | ss_cold temp=85 | 79.862 | 90.761 | met, OTA and bias extracted |
-| Bias settled within 1% after the supply ramp ends, start-up leg off | at most 10 | 0.028891 | us | ss ramp_us=1 | 0.021814 | 0.028891 | met, OTA and bias extracted |
-| Model against transistors, settled output at gain 8 | at most 1 | 0.03673 | mV | ss_cold | 0.01079 | 0.03673 | met, model, parameters from the OTA and bias extracted circuit |
-| THD at gain 8 from a 4096-sample model record | at most -70 | -79.239 | dBc | ff_hot | -84.166 | -79.239 | met (stretch), model, parameters from the OTA and bias extracted circuit |
-| SNDR at gain 8 from a 4096-sample model record | at least 62 | 56.235 | dB | ss | 56.235 | 57.491 | missed (stretch), model, parameters from the OTA and bias extracted circuit |
+| Gain error (slope of a positive and a negative input) of the whole PGA at 2 MS/s, each gain, typical corner | at most 1 | 0.35741 | % | tt gain=8 | 0.15401 | 0.35741 | met, OTA and bias extracted |
+| Gain error (slope of a positive and a negative input) of the whole PGA at 2 MS/s, each gain | at most 1 | 0.48153 | % | ff_hot gain=8 | 0.12761 | 0.48153 | met, OTA and bias extracted |
+| Supply power of the whole PGA at 2 MS/s | at most 2.4 | 1.8176 | mW | tt gain=8 | 1.8176 | 1.8176 | met, OTA and bias extracted |
+| Settling of a 1 V differential step to within 1 mV, gain 8 | at most 150 | 120.47 | ns | ss | 86.371 | 120.47 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, tt | at least 60 | 85.134 | deg | tt gain=1 | 85.134 | 85.134 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, ss | at least 60 | 89.058 | deg | ss gain=1 | 89.058 | 89.058 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, ss_cold | at least 60 | 88.74 | deg | ss_cold gain=1 | 88.74 | 88.74 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, ff | at least 60 | 82.6 | deg | ff gain=1 | 82.6 | 82.6 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, ff_hot | at least 60 | 86.239 | deg | ff_hot gain=1 | 86.239 | 86.239 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, tt | at least 60 | 86.631 | deg | tt gain=2 | 86.631 | 86.631 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, ss | at least 60 | 89.726 | deg | ss gain=2 | 89.726 | 89.726 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, ss_cold | at least 60 | 89.67 | deg | ss_cold gain=2 | 89.67 | 89.67 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, ff | at least 60 | 84.417 | deg | ff gain=2 | 84.417 | 84.417 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, ff_hot | at least 60 | 87.726 | deg | ff_hot gain=2 | 87.726 | 87.726 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, tt | at least 60 | 88.018 | deg | tt gain=4 | 88.018 | 88.018 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, ss | at least 60 | 90.161 | deg | ss gain=4 | 90.161 | 90.161 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, ss_cold | at least 60 | 90.252 | deg | ss_cold gain=4 | 90.252 | 90.252 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, ff | at least 60 | 86.298 | deg | ff gain=4 | 86.298 | 86.298 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, ff_hot | at least 60 | 88.93 | deg | ff_hot gain=4 | 88.93 | 88.93 | met, OTA and bias extracted |
+| Differential phase margin, gain 8, tt | at least 60 | 89.037 | deg | tt gain=8 | 89.037 | 89.037 | met, OTA and bias extracted |
+| Differential phase margin, gain 8, ss | at least 60 | 90.39 | deg | ss gain=8 | 90.39 | 90.39 | met, OTA and bias extracted |
+| Differential phase margin, gain 8, ss_cold | at least 60 | 90.364 | deg | ss_cold gain=8 | 90.364 | 90.364 | met, OTA and bias extracted |
+| Differential phase margin, gain 8, ff | at least 60 | 87.85 | deg | ff gain=8 | 87.85 | 87.85 | met, OTA and bias extracted |
+| Differential phase margin, gain 8, ff_hot | at least 60 | 89.69 | deg | ff_hot gain=8 | 89.69 | 89.69 | met, OTA and bias extracted |
+| Lowest common-mode loop phase margin (CMFB in both phases, any local CM loop) | at least 50 | 72.549 | deg | ss_cold gain=1 | 72.549 | 80.472 | met, OTA and bias extracted |
+| THD at gain 4, 1.2 Vpp differential output, 64-sample transistor record | at most -60 | -79.905 | dBc | ff_hot | -85.574 | -79.905 | met, OTA and bias extracted |
+| Magnitude of the gain error (slope) at gain 8 under mismatch | at most 1 | 0.5765 | % | ff_hot sample 10 | 0.23811 | 0.5765 | met, OTA and bias extracted |
+| Input-referred noise at gain 8 and 85 C, estimated from .noise plus kT/C | at most 100 | 86.445 | uV | ss_cold temp=85 | 76.685 | 86.445 | met, OTA and bias extracted |
+| Bias settled within 1% after the supply ramp ends, start-up leg off | at most 10 | 0.080073 | us | ss ramp_us=1 | 0.040704 | 0.080073 | met, OTA and bias extracted |
+| Model against transistors, settled output at gain 8 | at most 1 | 0.03055 | mV | ff_hot | 0.01007 | 0.03055 | met, model, parameters from the OTA and bias extracted circuit |
+| THD at gain 8 from a 4096-sample model record | at most -70 | -77.755 | dBc | ff_hot | -85.37 | -77.755 | met (stretch), model, parameters from the OTA and bias extracted circuit |
+| SNDR at gain 8 from a 4096-sample model record | at least 62 | 56.683 | dB | ss | 56.683 | 57.864 | missed (stretch), model, parameters from the OTA and bias extracted circuit |
 | Failures in the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met, RTL and gate netlist in Icarus |
 | Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met, RTL and gate netlist in Icarus |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 1.1974 | ns | tt | 1.1974 | 1.1974 | met, routed by the OpenROAD flow |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 1.8457 | ns | tt | 1.8457 | 1.8457 | met, routed by the OpenROAD flow |
 | Routing, antenna and unrouted-net violations | at most 0 | 0 |  | tt | 0 | 0 | met, routed by the OpenROAD flow |
-| OTA layout area | no limit | 17653 | um2 | the bounding box of ota | 17653 | 17653 | measured (stretch), layout |
-| Bias layout area | no limit | 4734.2 | um2 | the bounding box of bias | 4734.2 | 4734.2 | measured (stretch), layout |
-| Fall of the output CM per volt of vcmfb, so the passive SC CMFB closes a negative loop | at least 1 | 9.8171 | V/V | ss | 9.8171 | 11.283 | met, OTA and bias extracted |
+| OTA layout area | no limit | 21168 | um2 | the bounding box of ota | 21168 | 21168 | measured (stretch), layout |
+| Bias layout area | no limit | 4678.6 | um2 | the bounding box of bias | 4678.6 | 4678.6 | measured (stretch), layout |
+| Fall of the output CM per volt of vcmfb, so the passive SC CMFB closes a negative loop | at least 1 | 8.5693 | V/V | ss | 8.5693 | 10.014 | met, OTA and bias extracted |
 | Worst mid-rail switch on-resistance times its capacitance, per unit | at most 2 | 0.66609 | ns | ss_cold | 0.15711 | 0.66609 | met, OTA and bias extracted |
 | Spread of the input switch's on-resistance times Cs over the signal range | at most 0.2 | 0.12967 | ns | ss_cold | 0.010146 | 0.12967 | met, OTA and bias extracted |
-| Distance of the output CM from vcm at the end of p2 | at most 20 | 7.3563 | mV | ff gain=8 | 0.68495 | 7.3563 | met, OTA and bias extracted |
+| Distance of the output CM from vcm at the end of p2 | at most 20 | 17.655 | mV | ff gain=1 | 0.3596 | 17.655 | met, OTA and bias extracted |
 | Control outputs of the gate netlist that differ from the phase table | at most 0 | 0 |  | tt | 0 | 0 | met, OTA and bias extracted |
-| Held operating point of the loop bench against a transient of the same circuit (summing-node CM, vcmfb, output CM) | at most 10 | 0.035973 | mV | ff_hot gain=8 | 0.0012347 | 0.035973 | met, OTA and bias extracted |
-| Held operating point of the noise bench against a transient of the same circuit (summing-node CM, vcmfb, output CM) | at most 10 | 0.044464 | mV | ff temp=85 | 0.0038615 | 0.044464 | met, OTA and bias extracted |
-| Output CM against vcm from the fourth p2 after reset, gain 8, vcmfb starting at 0 V (start 0) or vdd (start 1) | at most 20 | 9.9891 | mV | ff start=0 | 1.4061 | 9.9891 | met, OTA and bias extracted |
-| Gain error of the real-number model at gain 8, drawn from the transistors | at most 1 | 0.46555 | % | ff_hot | 0.2845 | 0.46555 | met, model, parameters from the OTA and bias extracted circuit |
-| Gain error of the real-number model at gain 8, drawn from the transistors, typical corner | at most 1 | 0.34158 | % | tt | 0.34158 | 0.34158 | met, model, parameters from the OTA and bias extracted circuit |
+| Held operating point of the loop bench against a transient of the same circuit (summing-node CM, vcmfb, output CM) | at most 10 | 0.46201 | mV | ss_cold gain=1 | 0.093982 | 0.46201 | met, OTA and bias extracted |
+| Held operating point of the noise bench against a transient of the same circuit (summing-node CM, vcmfb, output CM) | at most 10 | 0.35487 | mV | ff_hot temp=85 | 0.030616 | 0.35487 | met, OTA and bias extracted |
+| Output CM against vcm from the fourth p2 after reset, gain 8, vcmfb starting at 0 V (start 0) or vdd (start 1) | at most 20 | 26.029 | mV | ss start=0 | 5.0753 | 26.029 | missed, OTA and bias extracted |
+| Gain error of the real-number model at gain 8, drawn from the transistors | at most 1 | 0.46473 | % | ff_hot | 0.26608 | 0.46473 | met, model, parameters from the OTA and bias extracted circuit |
+| Gain error of the real-number model at gain 8, drawn from the transistors, typical corner | at most 1 | 0.34191 | % | tt | 0.34191 | 0.34191 | met, model, parameters from the OTA and bias extracted circuit |
 <!-- end results -->
 
-Spread of the differential margin across the five corners: 5.64 deg at gain 1, 4.89 at gain 2,
-3.67 at gain 4 and 2.48 at gain 8 (each at most 8). Every planted fault was caught in that run: a
-feedback capacitor one unit off (by func_tt, and by the model's gain error at the typical corner), the
-start-up device's drain on n13 (by startup), M16's gate on vbn in schematic and layout (by
-pm_dm_g1_tt) and gain 4 decoded as gain 2 (by the logic bench, 39,741 failures).
+Spread of the differential margin across the five corners: 6.46 deg at gain 1, 5.31 at gain 2,
+3.95 at gain 4 and 2.54 at gain 8 (each at most 8; the design aims at 3 deg at gain 1, which stays
+open). Every planted fault was caught in that run: a feedback capacitor one unit off (by func_tt,
+and by the model's gain error at the typical corner), the start-up device's drain on n13 (by
+startup), M16's gate on vbn in schematic and layout (by pm_dm_g1_tt, 9.0 deg) and gain 4 decoded as
+gain 2 (by the logic bench, 39,741 failures).
 
 ### Drawn OTA and bias
 
 <!-- results ota -->
-From the CI run of 2026-12-26 on commit 6640c92 (make test on a clean clone with an empty HOME, signoff 1.6c, 1,762 s).
+From the CI run of 2026-12-26 on commit 9f7d9e1 (make test on a clean clone with an empty HOME, signoff 1.6c, 1,971 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential phase margin of the OTA alone at gain 1, its capacitor network and loads around it | at least 60 | 92.598 | deg | ss_cold | 92.598 | 94.667 | met, extracted |
-| OTA layout area | no limit | 17653 | um2 | the bounding box of ota | 17653 | 17653 | measured (stretch), layout |
+| Differential phase margin of the OTA alone at gain 1, its capacitor network and loads around it | at least 60 | 84.248 | deg | ff | 84.248 | 88.497 | met, extracted |
+| OTA layout area | no limit | 21168 | um2 | the bounding box of ota | 21168 | 21168 | measured (stretch), layout |
 | N+ areas outside NWell with any point beyond 20 um of a substrate tie | at most 0 | 0 |  | tt | 0 | 0 | met, extracted |
-| Farthest point of N+ outside NWell from a substrate tie | no limit | 12.39 | um | tt | 12.39 | 12.39 | measured (stretch), extracted |
+| Farthest point of N+ outside NWell from a substrate tie | no limit | 9.925 | um | tt | 9.925 | 9.925 | measured (stretch), extracted |
 <!-- end results -->
 
 <!-- results bias -->
-From the CI run of 2026-12-26 on commit 6640c92 (make test on a clean clone with an empty HOME, signoff 1.6c, 1,762 s).
+From the CI run of 2026-12-26 on commit 9f7d9e1 (make test on a clean clone with an empty HOME, signoff 1.6c, 1,971 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Bias settled within 1% after the supply ramp ends, start-up leg off | at most 10 | 0.028889 | us | ss ramp_us=1 | 0.021826 | 0.028889 | met, extracted |
-| Bias layout area | no limit | 4734.2 | um2 | the bounding box of bias | 4734.2 | 4734.2 | measured (stretch), layout |
+| Bias settled within 1% after the supply ramp ends, start-up leg off | at most 10 | 0.080132 | us | ss ramp_us=1 | 0.040714 | 0.080132 | met, extracted |
+| Bias layout area | no limit | 4678.6 | um2 | the bounding box of bias | 4678.6 | 4678.6 | measured (stretch), layout |
 | N+ areas outside NWell with any point beyond 20 um of a substrate tie | at most 0 | 0 |  | tt | 0 | 0 | met, extracted |
-| Farthest point of N+ outside NWell from a substrate tie | no limit | 17.63 | um | tt | 17.63 | 17.63 | measured (stretch), extracted |
+| Farthest point of N+ outside NWell from a substrate tie | no limit | 13.63 | um | tt | 13.63 | 13.63 | measured (stretch), extracted |
 <!-- end results -->
 
 Both cells have zero DRC errors in the kit's deck and match in LVS. The bias's planted layout fault
@@ -166,18 +171,20 @@ Both cells have zero DRC errors in the kit's deck and match in LVS. The bias's p
 ### Device operating points on the schematic
 
 <!-- results schematic -->
-From the CI run of 2026-12-26 on commit 6640c92 (make test on a clean clone with an empty HOME, signoff 1.6c, 1,762 s).
+From the CI run of 2026-12-26 on commit 9f7d9e1 (make test on a clean clone with an empty HOME, signoff 1.6c, 1,971 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Least VDS - VDSsat over stage 1's devices, M6 and M7, gain-1 network | at least 50 | 61.481 | mV | ss | 61.481 | 132.78 | met, schematic |
-| Overdrive of the triode nulling devices M16 | at least 100 | 125.37 | mV | ss_cold | 125.37 | 205.06 | met, schematic |
-| Nulling zero over the unity-gain frequency of the gain-1 loop | at least 1, at most 1.5 | 1.0785 |  | ss | 1.0785 | 1.4203 | met, schematic |
-| gm7 times R16 (above 1 puts the zero in the left half-plane), tt | at least 1 | 7.6715 |  | tt | 7.6715 | 7.6715 | met, schematic |
-| gm7 times R16 (above 1 puts the zero in the left half-plane), ss | at least 1 | 7.0697 |  | ss | 7.0697 | 7.0697 | met, schematic |
-| gm7 times R16 (above 1 puts the zero in the left half-plane), ss_cold | at least 1 | 7.8072 |  | ss_cold | 7.8072 | 7.8072 | met, schematic |
-| gm7 times R16 (above 1 puts the zero in the left half-plane), ff | at least 1 | 8.6557 |  | ff | 8.6557 | 8.6557 | met, schematic |
-| gm7 times R16 (above 1 puts the zero in the left half-plane), ff_hot | at least 1 | 7.4442 |  | ff_hot | 7.4442 | 7.4442 | met, schematic |
+| Least VDS - VDSsat over stage 1's devices and CM loops, M6 and M7, gain-1 network | at least 50 | 57.892 | mV | ff_hot | 57.892 | 94.826 | met, schematic |
+| Stage 1's output CM less vbo, the bias's copy of VGS7 | at least -3, at most 5 | 3.1016 | mV | ss | -0.63869 | 3.1016 | met, schematic |
+| VDS - VDSsat of M11, the vbp unit that feeds the nulling bias stack | at least 50 | 68.032 | mV | ss | 68.032 | 427.6 | met, schematic |
+| Overdrive of the triode nulling devices M16 | at least 100 | 156.6 | mV | ss_cold | 156.6 | 275.61 | met, schematic |
+| Nulling zero over the unity-gain frequency of the gain-1 loop | at least 1.1, at most 1.3 | 3.7146 |  | ff | 2.729 | 3.7146 | missed, schematic |
+| gm7 times R16 (above 1 puts the zero in the left half-plane), tt | at least 1 | 5.664 |  | tt | 5.664 | 5.664 | met, schematic |
+| gm7 times R16 (above 1 puts the zero in the left half-plane), ss | at least 1 | 5.5513 |  | ss | 5.5513 | 5.5513 | met, schematic |
+| gm7 times R16 (above 1 puts the zero in the left half-plane), ss_cold | at least 1 | 5.8156 |  | ss_cold | 5.8156 | 5.8156 | met, schematic |
+| gm7 times R16 (above 1 puts the zero in the left half-plane), ff | at least 1 | 5.8139 |  | ff | 5.8139 | 5.8139 | met, schematic |
+| gm7 times R16 (above 1 puts the zero in the left half-plane), ff_hot | at least 1 | 5.5386 |  | ff_hot | 5.5386 | 5.5386 | met, schematic |
 <!-- end results -->
 
 ## Use

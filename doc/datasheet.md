@@ -64,7 +64,8 @@ open, the outputs are held at vcm and the CMFB's reference is joined to its bias
 common mode starts settled when reset is released. The run starts at the first falling edge of p2
 after rst_n rises, so the first sample is taken in the p1 that follows and its output is valid at
 the end of the next p2. The output common mode is within 20 mV of vcm from the fourth p2 after the
-release.
+release at every corner but ss, where it reads 26.0 mV (see Known limits), and within 17.7 mV of vcm
+once settled at every corner and gain.
 
 The OTA's offset is not cancelled. It appears at the output divided by the feedback factor (about
 10 mV per mV at gain 8), so a converter that needs it removed must calibrate it.
@@ -81,109 +82,111 @@ one instance, as the README's Results section says), the model with parameters d
 the logic in Icarus or routed by the OpenROAD flow, or the schematic for device operating points.
 
 <!-- results pga -->
-From the CI run of 2026-12-26 on commit 6640c92 (make test on a clean clone with an empty HOME, signoff 1.6c, 1,762 s).
+From the CI run of 2026-12-26 on commit 9f7d9e1 (make test on a clean clone with an empty HOME, signoff 1.6c, 1,971 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain error (slope of a positive and a negative input) of the whole PGA at 2 MS/s, each gain, typical corner | at most 1 | 0.35409 | % | tt gain=8 | 0.13929 | 0.35409 | met, OTA and bias extracted |
-| Gain error (slope of a positive and a negative input) of the whole PGA at 2 MS/s, each gain | at most 1 | 0.47939 | % | ff_hot gain=8 | 0.11495 | 0.47939 | met, OTA and bias extracted |
-| Supply power of the whole PGA at 2 MS/s | at most 2.4 | 1.441 | mW | tt gain=8 | 1.441 | 1.441 | met, OTA and bias extracted |
-| Settling of a 1 V differential step to within 1 mV, gain 8 | at most 150 | 107.94 | ns | ss | 79.326 | 107.94 | met, OTA and bias extracted |
-| Differential phase margin, gain 1, tt | at least 60 | 92.853 | deg | tt gain=1 | 92.853 | 92.853 | met, OTA and bias extracted |
-| Differential phase margin, gain 1, ss | at least 60 | 97.363 | deg | ss gain=1 | 97.363 | 97.363 | met, OTA and bias extracted |
-| Differential phase margin, gain 1, ss_cold | at least 60 | 97.006 | deg | ss_cold gain=1 | 97.006 | 97.006 | met, OTA and bias extracted |
-| Differential phase margin, gain 1, ff | at least 60 | 91.722 | deg | ff gain=1 | 91.722 | 91.722 | met, OTA and bias extracted |
-| Differential phase margin, gain 1, ff_hot | at least 60 | 93.948 | deg | ff_hot gain=1 | 93.948 | 93.948 | met, OTA and bias extracted |
-| Differential phase margin, gain 2, tt | at least 60 | 94.037 | deg | tt gain=2 | 94.037 | 94.037 | met, OTA and bias extracted |
-| Differential phase margin, gain 2, ss | at least 60 | 97.737 | deg | ss gain=2 | 97.737 | 97.737 | met, OTA and bias extracted |
-| Differential phase margin, gain 2, ss_cold | at least 60 | 97.525 | deg | ss_cold gain=2 | 97.525 | 97.525 | met, OTA and bias extracted |
-| Differential phase margin, gain 2, ff | at least 60 | 92.849 | deg | ff gain=2 | 92.849 | 92.849 | met, OTA and bias extracted |
-| Differential phase margin, gain 2, ff_hot | at least 60 | 95.424 | deg | ff_hot gain=2 | 95.424 | 95.424 | met, OTA and bias extracted |
-| Differential phase margin, gain 4, tt | at least 60 | 93.871 | deg | tt gain=4 | 93.871 | 93.871 | met, OTA and bias extracted |
-| Differential phase margin, gain 4, ss | at least 60 | 96.409 | deg | ss gain=4 | 96.409 | 96.409 | met, OTA and bias extracted |
-| Differential phase margin, gain 4, ss_cold | at least 60 | 96.53 | deg | ss_cold gain=4 | 96.53 | 96.53 | met, OTA and bias extracted |
-| Differential phase margin, gain 4, ff | at least 60 | 92.861 | deg | ff gain=4 | 92.861 | 92.861 | met, OTA and bias extracted |
-| Differential phase margin, gain 4, ff_hot | at least 60 | 95.043 | deg | ff_hot gain=4 | 95.043 | 95.043 | met, OTA and bias extracted |
-| Differential phase margin, gain 8, tt | at least 60 | 92.917 | deg | tt gain=8 | 92.917 | 92.917 | met, OTA and bias extracted |
-| Differential phase margin, gain 8, ss | at least 60 | 94.508 | deg | ss gain=8 | 94.508 | 94.508 | met, OTA and bias extracted |
-| Differential phase margin, gain 8, ss_cold | at least 60 | 94.666 | deg | ss_cold gain=8 | 94.666 | 94.666 | met, OTA and bias extracted |
-| Differential phase margin, gain 8, ff | at least 60 | 92.181 | deg | ff gain=8 | 92.181 | 92.181 | met, OTA and bias extracted |
-| Differential phase margin, gain 8, ff_hot | at least 60 | 93.729 | deg | ff_hot gain=8 | 93.729 | 93.729 | met, OTA and bias extracted |
-| Lowest common-mode loop phase margin (CMFB in both phases, any local CM loop) | at least 50 | 78.047 | deg | ss_cold gain=1 | 78.047 | 92.636 | met, OTA and bias extracted |
-| THD at gain 4, 1.2 Vpp differential output, 64-sample transistor record | at most -60 | -81.295 | dBc | ff_hot | -85.452 | -81.295 | met, OTA and bias extracted |
-| Magnitude of the gain error (slope) at gain 8 under mismatch | at most 1 | 0.54924 | % | ff_hot sample 2 | 0.22318 | 0.54924 | met, OTA and bias extracted |
-| Input-referred noise at gain 8 and 85 C, estimated from .noise plus kT/C | at most 100 | 90.761 | uV | ss_cold temp=85 | 79.862 | 90.761 | met, OTA and bias extracted |
-| Bias settled within 1% after the supply ramp ends, start-up leg off | at most 10 | 0.028891 | us | ss ramp_us=1 | 0.021814 | 0.028891 | met, OTA and bias extracted |
-| Model against transistors, settled output at gain 8 | at most 1 | 0.03673 | mV | ss_cold | 0.01079 | 0.03673 | met, model, parameters from the OTA and bias extracted circuit |
-| THD at gain 8 from a 4096-sample model record | at most -70 | -79.239 | dBc | ff_hot | -84.166 | -79.239 | met (stretch), model, parameters from the OTA and bias extracted circuit |
-| SNDR at gain 8 from a 4096-sample model record | at least 62 | 56.235 | dB | ss | 56.235 | 57.491 | missed (stretch), model, parameters from the OTA and bias extracted circuit |
+| Gain error (slope of a positive and a negative input) of the whole PGA at 2 MS/s, each gain, typical corner | at most 1 | 0.35741 | % | tt gain=8 | 0.15401 | 0.35741 | met, OTA and bias extracted |
+| Gain error (slope of a positive and a negative input) of the whole PGA at 2 MS/s, each gain | at most 1 | 0.48153 | % | ff_hot gain=8 | 0.12761 | 0.48153 | met, OTA and bias extracted |
+| Supply power of the whole PGA at 2 MS/s | at most 2.4 | 1.8176 | mW | tt gain=8 | 1.8176 | 1.8176 | met, OTA and bias extracted |
+| Settling of a 1 V differential step to within 1 mV, gain 8 | at most 150 | 120.47 | ns | ss | 86.371 | 120.47 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, tt | at least 60 | 85.134 | deg | tt gain=1 | 85.134 | 85.134 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, ss | at least 60 | 89.058 | deg | ss gain=1 | 89.058 | 89.058 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, ss_cold | at least 60 | 88.74 | deg | ss_cold gain=1 | 88.74 | 88.74 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, ff | at least 60 | 82.6 | deg | ff gain=1 | 82.6 | 82.6 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, ff_hot | at least 60 | 86.239 | deg | ff_hot gain=1 | 86.239 | 86.239 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, tt | at least 60 | 86.631 | deg | tt gain=2 | 86.631 | 86.631 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, ss | at least 60 | 89.726 | deg | ss gain=2 | 89.726 | 89.726 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, ss_cold | at least 60 | 89.67 | deg | ss_cold gain=2 | 89.67 | 89.67 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, ff | at least 60 | 84.417 | deg | ff gain=2 | 84.417 | 84.417 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, ff_hot | at least 60 | 87.726 | deg | ff_hot gain=2 | 87.726 | 87.726 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, tt | at least 60 | 88.018 | deg | tt gain=4 | 88.018 | 88.018 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, ss | at least 60 | 90.161 | deg | ss gain=4 | 90.161 | 90.161 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, ss_cold | at least 60 | 90.252 | deg | ss_cold gain=4 | 90.252 | 90.252 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, ff | at least 60 | 86.298 | deg | ff gain=4 | 86.298 | 86.298 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, ff_hot | at least 60 | 88.93 | deg | ff_hot gain=4 | 88.93 | 88.93 | met, OTA and bias extracted |
+| Differential phase margin, gain 8, tt | at least 60 | 89.037 | deg | tt gain=8 | 89.037 | 89.037 | met, OTA and bias extracted |
+| Differential phase margin, gain 8, ss | at least 60 | 90.39 | deg | ss gain=8 | 90.39 | 90.39 | met, OTA and bias extracted |
+| Differential phase margin, gain 8, ss_cold | at least 60 | 90.364 | deg | ss_cold gain=8 | 90.364 | 90.364 | met, OTA and bias extracted |
+| Differential phase margin, gain 8, ff | at least 60 | 87.85 | deg | ff gain=8 | 87.85 | 87.85 | met, OTA and bias extracted |
+| Differential phase margin, gain 8, ff_hot | at least 60 | 89.69 | deg | ff_hot gain=8 | 89.69 | 89.69 | met, OTA and bias extracted |
+| Lowest common-mode loop phase margin (CMFB in both phases, any local CM loop) | at least 50 | 72.549 | deg | ss_cold gain=1 | 72.549 | 80.472 | met, OTA and bias extracted |
+| THD at gain 4, 1.2 Vpp differential output, 64-sample transistor record | at most -60 | -79.905 | dBc | ff_hot | -85.574 | -79.905 | met, OTA and bias extracted |
+| Magnitude of the gain error (slope) at gain 8 under mismatch | at most 1 | 0.5765 | % | ff_hot sample 10 | 0.23811 | 0.5765 | met, OTA and bias extracted |
+| Input-referred noise at gain 8 and 85 C, estimated from .noise plus kT/C | at most 100 | 86.445 | uV | ss_cold temp=85 | 76.685 | 86.445 | met, OTA and bias extracted |
+| Bias settled within 1% after the supply ramp ends, start-up leg off | at most 10 | 0.080073 | us | ss ramp_us=1 | 0.040704 | 0.080073 | met, OTA and bias extracted |
+| Model against transistors, settled output at gain 8 | at most 1 | 0.03055 | mV | ff_hot | 0.01007 | 0.03055 | met, model, parameters from the OTA and bias extracted circuit |
+| THD at gain 8 from a 4096-sample model record | at most -70 | -77.755 | dBc | ff_hot | -85.37 | -77.755 | met (stretch), model, parameters from the OTA and bias extracted circuit |
+| SNDR at gain 8 from a 4096-sample model record | at least 62 | 56.683 | dB | ss | 56.683 | 57.864 | missed (stretch), model, parameters from the OTA and bias extracted circuit |
 | Failures in the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met, RTL and gate netlist in Icarus |
 | Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met, RTL and gate netlist in Icarus |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 1.1974 | ns | tt | 1.1974 | 1.1974 | met, routed by the OpenROAD flow |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 1.8457 | ns | tt | 1.8457 | 1.8457 | met, routed by the OpenROAD flow |
 | Routing, antenna and unrouted-net violations | at most 0 | 0 |  | tt | 0 | 0 | met, routed by the OpenROAD flow |
-| OTA layout area | no limit | 17653 | um2 | the bounding box of ota | 17653 | 17653 | measured (stretch), layout |
-| Bias layout area | no limit | 4734.2 | um2 | the bounding box of bias | 4734.2 | 4734.2 | measured (stretch), layout |
-| Fall of the output CM per volt of vcmfb, so the passive SC CMFB closes a negative loop | at least 1 | 9.8171 | V/V | ss | 9.8171 | 11.283 | met, OTA and bias extracted |
+| OTA layout area | no limit | 21168 | um2 | the bounding box of ota | 21168 | 21168 | measured (stretch), layout |
+| Bias layout area | no limit | 4678.6 | um2 | the bounding box of bias | 4678.6 | 4678.6 | measured (stretch), layout |
+| Fall of the output CM per volt of vcmfb, so the passive SC CMFB closes a negative loop | at least 1 | 8.5693 | V/V | ss | 8.5693 | 10.014 | met, OTA and bias extracted |
 | Worst mid-rail switch on-resistance times its capacitance, per unit | at most 2 | 0.66609 | ns | ss_cold | 0.15711 | 0.66609 | met, OTA and bias extracted |
 | Spread of the input switch's on-resistance times Cs over the signal range | at most 0.2 | 0.12967 | ns | ss_cold | 0.010146 | 0.12967 | met, OTA and bias extracted |
-| Distance of the output CM from vcm at the end of p2 | at most 20 | 7.3563 | mV | ff gain=8 | 0.68495 | 7.3563 | met, OTA and bias extracted |
+| Distance of the output CM from vcm at the end of p2 | at most 20 | 17.655 | mV | ff gain=1 | 0.3596 | 17.655 | met, OTA and bias extracted |
 | Control outputs of the gate netlist that differ from the phase table | at most 0 | 0 |  | tt | 0 | 0 | met, OTA and bias extracted |
-| Held operating point of the loop bench against a transient of the same circuit (summing-node CM, vcmfb, output CM) | at most 10 | 0.035973 | mV | ff_hot gain=8 | 0.0012347 | 0.035973 | met, OTA and bias extracted |
-| Held operating point of the noise bench against a transient of the same circuit (summing-node CM, vcmfb, output CM) | at most 10 | 0.044464 | mV | ff temp=85 | 0.0038615 | 0.044464 | met, OTA and bias extracted |
-| Output CM against vcm from the fourth p2 after reset, gain 8, vcmfb starting at 0 V (start 0) or vdd (start 1) | at most 20 | 9.9891 | mV | ff start=0 | 1.4061 | 9.9891 | met, OTA and bias extracted |
-| Gain error of the real-number model at gain 8, drawn from the transistors | at most 1 | 0.46555 | % | ff_hot | 0.2845 | 0.46555 | met, model, parameters from the OTA and bias extracted circuit |
-| Gain error of the real-number model at gain 8, drawn from the transistors, typical corner | at most 1 | 0.34158 | % | tt | 0.34158 | 0.34158 | met, model, parameters from the OTA and bias extracted circuit |
+| Held operating point of the loop bench against a transient of the same circuit (summing-node CM, vcmfb, output CM) | at most 10 | 0.46201 | mV | ss_cold gain=1 | 0.093982 | 0.46201 | met, OTA and bias extracted |
+| Held operating point of the noise bench against a transient of the same circuit (summing-node CM, vcmfb, output CM) | at most 10 | 0.35487 | mV | ff_hot temp=85 | 0.030616 | 0.35487 | met, OTA and bias extracted |
+| Output CM against vcm from the fourth p2 after reset, gain 8, vcmfb starting at 0 V (start 0) or vdd (start 1) | at most 20 | 26.029 | mV | ss start=0 | 5.0753 | 26.029 | missed, OTA and bias extracted |
+| Gain error of the real-number model at gain 8, drawn from the transistors | at most 1 | 0.46473 | % | ff_hot | 0.26608 | 0.46473 | met, model, parameters from the OTA and bias extracted circuit |
+| Gain error of the real-number model at gain 8, drawn from the transistors, typical corner | at most 1 | 0.34191 | % | tt | 0.34191 | 0.34191 | met, model, parameters from the OTA and bias extracted circuit |
 <!-- end results -->
 
 ### Drawn OTA
 
 <!-- results ota -->
-From the CI run of 2026-12-26 on commit 6640c92 (make test on a clean clone with an empty HOME, signoff 1.6c, 1,762 s).
+From the CI run of 2026-12-26 on commit 9f7d9e1 (make test on a clean clone with an empty HOME, signoff 1.6c, 1,971 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential phase margin of the OTA alone at gain 1, its capacitor network and loads around it | at least 60 | 92.598 | deg | ss_cold | 92.598 | 94.667 | met, extracted |
-| OTA layout area | no limit | 17653 | um2 | the bounding box of ota | 17653 | 17653 | measured (stretch), layout |
+| Differential phase margin of the OTA alone at gain 1, its capacitor network and loads around it | at least 60 | 84.248 | deg | ff | 84.248 | 88.497 | met, extracted |
+| OTA layout area | no limit | 21168 | um2 | the bounding box of ota | 21168 | 21168 | measured (stretch), layout |
 | N+ areas outside NWell with any point beyond 20 um of a substrate tie | at most 0 | 0 |  | tt | 0 | 0 | met, extracted |
-| Farthest point of N+ outside NWell from a substrate tie | no limit | 12.39 | um | tt | 12.39 | 12.39 | measured (stretch), extracted |
+| Farthest point of N+ outside NWell from a substrate tie | no limit | 9.925 | um | tt | 9.925 | 9.925 | measured (stretch), extracted |
 <!-- end results -->
 
 ### Drawn bias
 
 <!-- results bias -->
-From the CI run of 2026-12-26 on commit 6640c92 (make test on a clean clone with an empty HOME, signoff 1.6c, 1,762 s).
+From the CI run of 2026-12-26 on commit 9f7d9e1 (make test on a clean clone with an empty HOME, signoff 1.6c, 1,971 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Bias settled within 1% after the supply ramp ends, start-up leg off | at most 10 | 0.028889 | us | ss ramp_us=1 | 0.021826 | 0.028889 | met, extracted |
-| Bias layout area | no limit | 4734.2 | um2 | the bounding box of bias | 4734.2 | 4734.2 | measured (stretch), layout |
+| Bias settled within 1% after the supply ramp ends, start-up leg off | at most 10 | 0.080132 | us | ss ramp_us=1 | 0.040714 | 0.080132 | met, extracted |
+| Bias layout area | no limit | 4678.6 | um2 | the bounding box of bias | 4678.6 | 4678.6 | measured (stretch), layout |
 | N+ areas outside NWell with any point beyond 20 um of a substrate tie | at most 0 | 0 |  | tt | 0 | 0 | met, extracted |
-| Farthest point of N+ outside NWell from a substrate tie | no limit | 17.63 | um | tt | 17.63 | 17.63 | measured (stretch), extracted |
+| Farthest point of N+ outside NWell from a substrate tie | no limit | 13.63 | um | tt | 13.63 | 13.63 | measured (stretch), extracted |
 <!-- end results -->
 
 ### Device operating points
 
 <!-- results schematic -->
-From the CI run of 2026-12-26 on commit 6640c92 (make test on a clean clone with an empty HOME, signoff 1.6c, 1,762 s).
+From the CI run of 2026-12-26 on commit 9f7d9e1 (make test on a clean clone with an empty HOME, signoff 1.6c, 1,971 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Least VDS - VDSsat over stage 1's devices, M6 and M7, gain-1 network | at least 50 | 61.481 | mV | ss | 61.481 | 132.78 | met, schematic |
-| Overdrive of the triode nulling devices M16 | at least 100 | 125.37 | mV | ss_cold | 125.37 | 205.06 | met, schematic |
-| Nulling zero over the unity-gain frequency of the gain-1 loop | at least 1, at most 1.5 | 1.0785 |  | ss | 1.0785 | 1.4203 | met, schematic |
-| gm7 times R16 (above 1 puts the zero in the left half-plane), tt | at least 1 | 7.6715 |  | tt | 7.6715 | 7.6715 | met, schematic |
-| gm7 times R16 (above 1 puts the zero in the left half-plane), ss | at least 1 | 7.0697 |  | ss | 7.0697 | 7.0697 | met, schematic |
-| gm7 times R16 (above 1 puts the zero in the left half-plane), ss_cold | at least 1 | 7.8072 |  | ss_cold | 7.8072 | 7.8072 | met, schematic |
-| gm7 times R16 (above 1 puts the zero in the left half-plane), ff | at least 1 | 8.6557 |  | ff | 8.6557 | 8.6557 | met, schematic |
-| gm7 times R16 (above 1 puts the zero in the left half-plane), ff_hot | at least 1 | 7.4442 |  | ff_hot | 7.4442 | 7.4442 | met, schematic |
+| Least VDS - VDSsat over stage 1's devices and CM loops, M6 and M7, gain-1 network | at least 50 | 57.892 | mV | ff_hot | 57.892 | 94.826 | met, schematic |
+| Stage 1's output CM less vbo, the bias's copy of VGS7 | at least -3, at most 5 | 3.1016 | mV | ss | -0.63869 | 3.1016 | met, schematic |
+| VDS - VDSsat of M11, the vbp unit that feeds the nulling bias stack | at least 50 | 68.032 | mV | ss | 68.032 | 427.6 | met, schematic |
+| Overdrive of the triode nulling devices M16 | at least 100 | 156.6 | mV | ss_cold | 156.6 | 275.61 | met, schematic |
+| Nulling zero over the unity-gain frequency of the gain-1 loop | at least 1.1, at most 1.3 | 3.7146 |  | ff | 2.729 | 3.7146 | missed, schematic |
+| gm7 times R16 (above 1 puts the zero in the left half-plane), tt | at least 1 | 5.664 |  | tt | 5.664 | 5.664 | met, schematic |
+| gm7 times R16 (above 1 puts the zero in the left half-plane), ss | at least 1 | 5.5513 |  | ss | 5.5513 | 5.5513 | met, schematic |
+| gm7 times R16 (above 1 puts the zero in the left half-plane), ss_cold | at least 1 | 5.8156 |  | ss_cold | 5.8156 | 5.8156 | met, schematic |
+| gm7 times R16 (above 1 puts the zero in the left half-plane), ff | at least 1 | 5.8139 |  | ff | 5.8139 | 5.8139 | met, schematic |
+| gm7 times R16 (above 1 puts the zero in the left half-plane), ff_hot | at least 1 | 5.5386 |  | ff_hot | 5.5386 | 5.5386 | met, schematic |
 <!-- end results -->
 
 ## Typical curves
 
 The curves come from `python3 tools/plots.py`, which runs the benches with the OTA and bias extracted
-and writes the pictures into `doc/`. The pictures here were drawn by that script on 2026-12-25 from
-the circuit of commit 7d7c28a, which the later commits did not change.
+and writes the pictures into `doc/`. The pictures here were drawn by that script on 2026-12-26 from
+the circuit of commit 9f7d9e1, the one of the CI run named in the tables above.
 
 ![Gain-8 settling at the five corners](plot_settle.png)
 
@@ -224,7 +227,9 @@ outside the phase timing of the operating conditions.
 | bias | 4,679 um2 | beta multiplier's 1:4 pair interdigitated, RB one rppd |
 
 Every port is labelled on metal in each cell's top level. Both cells have zero DRC errors in the kit's
-deck, match their schematics in LVS, and keep every NMOS within 20 um of a substrate tie.
+deck, match their schematics in LVS, and keep every NMOS within 20 um of a substrate tie (9.9 um at
+most in the OTA and 13.6 um in the bias). The areas and these figures are from the CI run named in
+the tables above.
 
 ![OTA layout](ota_layout.png) ![Bias layout](bias_layout.png)
 
@@ -252,10 +257,22 @@ at every corner.
 
 ## Known limits
 
-- Noise at gain 8 reads up to 90.8 uV extracted (ss_cold, 85 C) against the 100 uV limit. 70 uV of it
-  is the sampled kT/C term, so only larger sampling capacitors would lower it much.
-- At supply and corner combinations outside the five corners, the worst found is ss devices at
-  1.08 V, 85 C with low passives, where the OTA's tail keeps 7.6 mV of saturation margin and the
-  gain error is still 0.48%.
-- gm7 times R16 spreads 20.5% across the corners, so the nulling zero moves from 1.08 to 1.42 times
-  the gain-1 crossover. Every phase margin still holds above 88 deg.
+The figures below come from the CI run named in the tables above unless an item names its own run.
+
+- After reset the output common mode takes more than four periods to come within 20 mV of vcm at
+  ss (26.0 mV at the fourth p2). The CMFB must build up the offset of vcmfb from vbc that the
+  stage-2 replica leaves, over several periods, and holding stage 1's output at vbo made that offset
+  larger.
+- At supply and corner combinations outside the five corners (the crossings record, runs of
+  2026-12-26), the worst found are ss devices at 1.08 V, 85 C with low passives, where the output
+  CM sits 27.4 mV below vcm and the bias's M11 keeps 13.7 mV of saturation margin, and ff devices at
+  1.08 V, 85 C with low passives, where stage 1's input cascodes keep 49.2 mV against 50 mV. The
+  gain error is 0.56% or less at every crossing.
+- The nulling zero sits at 2.7 to 3.7 times the gain-1 crossover, not at the 1.1 to 1.3 that the
+  design aims at, and the gain-1 margin spreads 6.46 deg over the corners against an aim of 3 deg.
+  Every margin holds above 82 deg.
+- After an overdrive of one p2 at gain 8, stage 1's CM trim takes about 1 us to return (design
+  review, F1). What that does to the samples that follow has not been measured yet; the
+  common-mode recovery work takes it up.
+- Noise at gain 8 reads up to 86.4 uV (ss_cold, 85 C) against the 100 uV limit. About 70 uV of it is
+  the sampled kT/C term, so only larger sampling capacitors would lower it much.
