@@ -527,3 +527,11 @@ Model bench's held state without the trim tied
    trim, which the noise and loop benches tie since the trim was added. In the same CI run its held
    state sat 12.6 mV (ff) and 11.1 mV (ff_hot) from the transient, beyond its 10 mV check, and the
    bench drew no model. It now ties the trim as the noise bench does, and reads 0.43 and 0.56 mV.
+
+Input cascodes short of room at ff, 1.08 V, 85 C with bcs passives
+   ``ota_op`` at the crossings (commit 0a145a5) reads stage 1's least margin as 49.2 mV at that
+   crossing, against 50 mV, and the device is the input pair's series PMOS M1c and M2c, whose gate
+   is on vss. Its room is about its own VSG less o1, and o1 now sits at vbo, a VGS above vss, where
+   before this change it followed the tail. The landing before read 50.6 mV there. Not fixed: it is
+   0.8 mV short at one crossing and the five corners keep 57.9 mV or more. No resizing was run; by
+   the relation above, a wider M1c lowers its VSG and its VDSsat together. It is listed in ``signoff/pending`` (crossing_m1c).
