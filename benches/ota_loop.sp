@@ -31,8 +31,8 @@ xclp outp vss cap_cmim w=25.8u l=25.8u
 xcln outn vss cap_cmim w=25.8u l=25.8u
 xcsep outp vcmfb cap_cmim w=7.7u l=7.7u
 xcsen outn vcmfb cap_cmim w=7.7u l=7.7u
-xcrep outp vcmfb cap_cmim w=7.7u l=7.7u
-xcren outn vcmfb cap_cmim w=7.7u l=7.7u
+xcrep outp vcmfb cap_cmim w=13.34u l=13.34u
+xcren outn vcmfb cap_cmim w=13.34u l=13.34u
 
 * DC-only paths: the summing nodes to vcmi, vcmfb to where the switched-capacitor CMFB settles
 * (vbc plus the output CM's distance from vcm). A 1 GH inductor holds exactly at DC against any

@@ -504,9 +504,21 @@ Output CM after reset with o1 held at vbo (cm_start)
       instead of 23.0 mV. Holding the replica's drain at the output CM needs an amplifier that
       servoes vbc, which is a change of the architecture and waits for its own review.
 
-   The row stays unmet in ``signoff/pending``. After the replica's centring in the entry below,
-   ``cmstart`` on the extracted cells reads 26.0 mV at ss and 16.2 mV at ff (commit a1eaec1). The
-   common-mode recovery work (the review's E2 and E3) takes it up with the CMFB's speed.
+   After the replica's centring in the entry below, ``cmstart`` on the extracted cells read 26.0 mV
+   at ss and 16.2 mV at ff (commit a1eaec1), and the row stood in ``signoff/pending``. Most of the
+   miss was not the static error but its slow build-up: at ss the error read 48.9, 33.0, 26.0, 21.2
+   and 19.1 mV at the second to sixth p2, towards about 13 mV, because vcmfb must move by the static
+   error from vbc, where reset leaves it, and the charge that M6b's 0.6 pF of gate takes comes out of
+   the 180 fF of sense capacitance. Each p2 then removed only about 40% of it. Swapping the refresh
+   into p1, where it loads no settling, with the refresh capacitors at four times the sense, took the
+   build-up away (16.5 mV at ss) but moved the output CM at ff up by 4 to 8 mV, because vcmfb moves
+   between p1 and p2 after the refresh, and ``func`` read 25.4 mV at ff, gain 1. Not kept. The
+   refresh capacitors stay in p2 and are now three times the sense capacitors (13.34 um square,
+   about 270 fF), so each p2 removes about 70% of the charge error; next to the 1 pF of the next
+   stage on each output, settling at ss, gain 8 moved from 120.5 to 121.4 ns. ``cmstart`` at the
+   five corners, from both rails, now reads 15.9 mV at most (ss), and ``func`` reads the output CM
+   16.5 mV from vcm at most (ff, gain 1), on the extracted OTA and bias (``signoff sim`` on the
+   commit that made this change). With the refresh at twice the sense capacitance it read 18.4 mV.
 
 Output CM at gains 1 and 2 at ff
    ``func`` on the extracted cells read the output CM 20.9 mV (gain 1) and 20.7 mV (gain 2) above

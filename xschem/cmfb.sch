@@ -7,14 +7,15 @@ E {}
 T {Switched-capacitor CMFB and output short} -300 -900 0 0 0.6 0.6 {}
 T {During c1 the refresh capacitors are charged between vbc and vcm, and during c2 they are switched between vcmfb and the outputs.} -300 -830 0 0 0.25 0.25 {}
 T {The cell draws no bias current. Levels in brackets are the tt operating point (1.2 V, 27 C) of the ota_op testbench, whose DC path holds vcmfb where this loop settles.} -300 -790 0 0 0.25 0.25 {}
-T {sense and refresh
-7.7 um square,
-90 fF each, put
-180 fF on each
-output, and each
-cycle removes about
-a fifth of the
-output CM error} -280 -380 0 0 0.2 0.2 {}
+T {sense 7.7 um square,
+90 fF each; refresh
+13.34 um square, about
+270 fF, three times
+the sense, so each p2
+removes about 70% of
+the sense charge error
+against 0.6 pF of M6b
+gate on vcmfb} -280 -380 0 0 0.2 0.2 {}
 T {refresh TGs N 0.5/0.5 and P 1/0.2. Ron C of a few ns is ample in a 230 ns phase,
 and small gates keep the charge injected into vcmfb low} -40 -720 0 0 0.2 0.2 {}
 T {output short, TG N 5/0.5 and P 10/0.2,
@@ -153,8 +154,8 @@ N 220 520 520 520 {lab=vss}
 N 520 520 820 520 {lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -150 -320 0 0 {name=CSP model=cap_cmim w=7.7e-6 l=7.7e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1950 -320 0 0 {name=CSN model=cap_cmim w=7.7e-6 l=7.7e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 120 -320 0 0 {name=CRP model=cap_cmim w=7.7e-6 l=7.7e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1680 -320 0 0 {name=CRN model=cap_cmim w=7.7e-6 l=7.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 120 -320 0 0 {name=CRP model=cap_cmim w=13.34e-6 l=13.34e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1680 -320 0 0 {name=CRN model=cap_cmim w=13.34e-6 l=13.34e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -160 0 0 {name=MNVP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -160 2 1 {name=MPVP l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -480 2 1 {name=MNBP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
