@@ -82,12 +82,12 @@ proc compare {cell netlist reference} {
 }
 
 # Compare each sheet with its reference
-# The OTA and bias are held to their design netlists, written by hand. The CMFB and sampler are
-# held to their netlists from before the sheets were drawn with wires.
+# The OTA, bias and CMFB are held to their design netlists. The sampler is held to its netlist
+# from before the sheet was drawn with wires.
 set references [dict create \
     ota [file join $root tests cases ota.spice] \
     bias [file join $root tests cases bias.spice] \
-    cmfb [file join $root tests fixtures cmfb_before.spice] \
+    cmfb [file join $root tests cases cmfb.spice] \
     sampler [file join $root tests fixtures sampler_before.spice]]
 dict for {cell reference} $references {
     test $cell-matches "xschem/$cell.sch netlists to the circuit of [file tail $reference]" -body {
