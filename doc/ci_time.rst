@@ -5,6 +5,10 @@ Every transient bench simulates the whole PGA on transistors, with the OTA and t
 and the logic on the kit's cells, one ngspice thread a run. signoff runs the simulations side by
 side on all the machine's cores.
 
+The CI run of 2026-12-26 on commit 9f1f742 took 2,715 s, but it shared the eight cores with up to
+six other simulations for its last 15 minutes (the PGA's spec check and its planted faults), so its
+times are not comparable with the runs below, and it is not taken as a figure for the aim.
+
 In the CI run of 2026-12-26 on commit 9f7d9e1, on eight cores with the machine to itself, the whole
 of CI took 1,971 s, 171 s over the 30-minute aim, which ``signoff/pending`` lists again. The PGA's
 spec check took 1,525 s of wall time for 12,023 s of simulation, and its planted faults 323 s more.

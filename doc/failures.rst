@@ -517,8 +517,9 @@ Output CM after reset with o1 held at vbo (cm_start)
    about 270 fF), so each p2 removes about 70% of the charge error; next to the 1 pF of the next
    stage on each output, settling at ss, gain 8 moved from 120.5 to 121.4 ns. ``cmstart`` at the
    five corners, from both rails, now reads 15.9 mV at most (ss), and ``func`` reads the output CM
-   16.5 mV from vcm at most (ff, gain 1), on the extracted OTA and bias (``signoff sim`` on the
-   commit that made this change). With the refresh at twice the sense capacitance it read 18.4 mV.
+   16.5 mV from vcm at most (ff, gain 1), on the extracted OTA and bias (CI run on commit 9f1f742).
+   With the refresh at twice the sense capacitance ``cmstart`` read 18.4 mV at ss (``signoff sim``
+   in a scratch copy).
 
 Output CM at gains 1 and 2 at ff
    ``func`` on the extracted cells read the output CM 20.9 mV (gain 1) and 20.7 mV (gain 2) above

@@ -63,9 +63,8 @@ never lands inside a sample. While rst_n is low the code is cleared to gain 1, t
 open, the outputs are held at vcm and the CMFB's reference is joined to its bias, so the output
 common mode starts settled when reset is released. The run starts at the first falling edge of p2
 after rst_n rises, so the first sample is taken in the p1 that follows and its output is valid at
-the end of the next p2. The output common mode is within 20 mV of vcm from the fourth p2 after the
-release at every corner but ss, where it reads 26.0 mV (see Known limits), and within 17.7 mV of vcm
-once settled at every corner and gain.
+the end of the next p2. The output common mode is within 15.9 mV of vcm from the fourth p2 after the
+release at every corner, and within 16.5 mV of vcm once settled at every corner and gain.
 
 The OTA's offset is not cancelled. It appears at the output divided by the feedback factor (about
 10 mV per mV at gain 8), so a converter that needs it removed must calibrate it.
@@ -82,42 +81,42 @@ one instance, as the README's Results section says), the model with parameters d
 the logic in Icarus or routed by the OpenROAD flow, or the schematic for device operating points.
 
 <!-- results pga -->
-From the CI run of 2026-12-26 on commit 9f7d9e1 (make test on a clean clone with an empty HOME, signoff 1.6c, 1,971 s).
+From the CI run of 2026-12-26 on commit 9f1f742 (make test on a clean clone with an empty HOME, signoff 1.6c, 2,715 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain error (slope of a positive and a negative input) of the whole PGA at 2 MS/s, each gain, typical corner | at most 1 | 0.35741 | % | tt gain=8 | 0.15401 | 0.35741 | met, OTA and bias extracted |
-| Gain error (slope of a positive and a negative input) of the whole PGA at 2 MS/s, each gain | at most 1 | 0.48153 | % | ff_hot gain=8 | 0.12761 | 0.48153 | met, OTA and bias extracted |
-| Supply power of the whole PGA at 2 MS/s | at most 2.4 | 1.8176 | mW | tt gain=8 | 1.8176 | 1.8176 | met, OTA and bias extracted |
-| Settling of a 1 V differential step to within 1 mV, gain 8 | at most 150 | 120.47 | ns | ss | 86.371 | 120.47 | met, OTA and bias extracted |
-| Differential phase margin, gain 1, tt | at least 60 | 85.134 | deg | tt gain=1 | 85.134 | 85.134 | met, OTA and bias extracted |
-| Differential phase margin, gain 1, ss | at least 60 | 89.058 | deg | ss gain=1 | 89.058 | 89.058 | met, OTA and bias extracted |
-| Differential phase margin, gain 1, ss_cold | at least 60 | 88.74 | deg | ss_cold gain=1 | 88.74 | 88.74 | met, OTA and bias extracted |
-| Differential phase margin, gain 1, ff | at least 60 | 82.6 | deg | ff gain=1 | 82.6 | 82.6 | met, OTA and bias extracted |
-| Differential phase margin, gain 1, ff_hot | at least 60 | 86.239 | deg | ff_hot gain=1 | 86.239 | 86.239 | met, OTA and bias extracted |
-| Differential phase margin, gain 2, tt | at least 60 | 86.631 | deg | tt gain=2 | 86.631 | 86.631 | met, OTA and bias extracted |
-| Differential phase margin, gain 2, ss | at least 60 | 89.726 | deg | ss gain=2 | 89.726 | 89.726 | met, OTA and bias extracted |
-| Differential phase margin, gain 2, ss_cold | at least 60 | 89.67 | deg | ss_cold gain=2 | 89.67 | 89.67 | met, OTA and bias extracted |
-| Differential phase margin, gain 2, ff | at least 60 | 84.417 | deg | ff gain=2 | 84.417 | 84.417 | met, OTA and bias extracted |
-| Differential phase margin, gain 2, ff_hot | at least 60 | 87.726 | deg | ff_hot gain=2 | 87.726 | 87.726 | met, OTA and bias extracted |
-| Differential phase margin, gain 4, tt | at least 60 | 88.018 | deg | tt gain=4 | 88.018 | 88.018 | met, OTA and bias extracted |
-| Differential phase margin, gain 4, ss | at least 60 | 90.161 | deg | ss gain=4 | 90.161 | 90.161 | met, OTA and bias extracted |
-| Differential phase margin, gain 4, ss_cold | at least 60 | 90.252 | deg | ss_cold gain=4 | 90.252 | 90.252 | met, OTA and bias extracted |
-| Differential phase margin, gain 4, ff | at least 60 | 86.298 | deg | ff gain=4 | 86.298 | 86.298 | met, OTA and bias extracted |
-| Differential phase margin, gain 4, ff_hot | at least 60 | 88.93 | deg | ff_hot gain=4 | 88.93 | 88.93 | met, OTA and bias extracted |
-| Differential phase margin, gain 8, tt | at least 60 | 89.037 | deg | tt gain=8 | 89.037 | 89.037 | met, OTA and bias extracted |
-| Differential phase margin, gain 8, ss | at least 60 | 90.39 | deg | ss gain=8 | 90.39 | 90.39 | met, OTA and bias extracted |
-| Differential phase margin, gain 8, ss_cold | at least 60 | 90.364 | deg | ss_cold gain=8 | 90.364 | 90.364 | met, OTA and bias extracted |
-| Differential phase margin, gain 8, ff | at least 60 | 87.85 | deg | ff gain=8 | 87.85 | 87.85 | met, OTA and bias extracted |
-| Differential phase margin, gain 8, ff_hot | at least 60 | 89.69 | deg | ff_hot gain=8 | 89.69 | 89.69 | met, OTA and bias extracted |
-| Lowest common-mode loop phase margin (CMFB in both phases, any local CM loop) | at least 50 | 72.549 | deg | ss_cold gain=1 | 72.549 | 80.472 | met, OTA and bias extracted |
-| THD at gain 4, 1.2 Vpp differential output, 64-sample transistor record | at most -60 | -79.905 | dBc | ff_hot | -85.574 | -79.905 | met, OTA and bias extracted |
-| Magnitude of the gain error (slope) at gain 8 under mismatch | at most 1 | 0.5765 | % | ff_hot sample 10 | 0.23811 | 0.5765 | met, OTA and bias extracted |
-| Input-referred noise at gain 8 and 85 C, estimated from .noise plus kT/C | at most 100 | 86.445 | uV | ss_cold temp=85 | 76.685 | 86.445 | met, OTA and bias extracted |
+| Gain error (slope of a positive and a negative input) of the whole PGA at 2 MS/s, each gain, typical corner | at most 1 | 0.35729 | % | tt gain=8 | 0.15393 | 0.35729 | met, OTA and bias extracted |
+| Gain error (slope of a positive and a negative input) of the whole PGA at 2 MS/s, each gain | at most 1 | 0.48205 | % | ff_hot gain=8 | 0.12794 | 0.48205 | met, OTA and bias extracted |
+| Supply power of the whole PGA at 2 MS/s | at most 2.4 | 1.8194 | mW | tt gain=8 | 1.8194 | 1.8194 | met, OTA and bias extracted |
+| Settling of a 1 V differential step to within 1 mV, gain 8 | at most 150 | 121.37 | ns | ss | 87.043 | 121.37 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, tt | at least 60 | 85.107 | deg | tt gain=1 | 85.107 | 85.107 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, ss | at least 60 | 89.185 | deg | ss gain=1 | 89.185 | 89.185 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, ss_cold | at least 60 | 88.819 | deg | ss_cold gain=1 | 88.819 | 88.819 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, ff | at least 60 | 82.335 | deg | ff gain=1 | 82.335 | 82.335 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, ff_hot | at least 60 | 86.182 | deg | ff_hot gain=1 | 86.182 | 86.182 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, tt | at least 60 | 86.504 | deg | tt gain=2 | 86.504 | 86.504 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, ss | at least 60 | 89.771 | deg | ss gain=2 | 89.771 | 89.771 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, ss_cold | at least 60 | 89.729 | deg | ss_cold gain=2 | 89.729 | 89.729 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, ff | at least 60 | 84.097 | deg | ff gain=2 | 84.097 | 84.097 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, ff_hot | at least 60 | 87.556 | deg | ff_hot gain=2 | 87.556 | 87.556 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, tt | at least 60 | 87.812 | deg | tt gain=4 | 87.812 | 87.812 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, ss | at least 60 | 90.098 | deg | ss gain=4 | 90.098 | 90.098 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, ss_cold | at least 60 | 90.262 | deg | ss_cold gain=4 | 90.262 | 90.262 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, ff | at least 60 | 85.979 | deg | ff gain=4 | 85.979 | 85.979 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, ff_hot | at least 60 | 88.691 | deg | ff_hot gain=4 | 88.691 | 88.691 | met, OTA and bias extracted |
+| Differential phase margin, gain 8, tt | at least 60 | 88.829 | deg | tt gain=8 | 88.829 | 88.829 | met, OTA and bias extracted |
+| Differential phase margin, gain 8, ss | at least 60 | 90.255 | deg | ss gain=8 | 90.255 | 90.255 | met, OTA and bias extracted |
+| Differential phase margin, gain 8, ss_cold | at least 60 | 90.322 | deg | ss_cold gain=8 | 90.322 | 90.322 | met, OTA and bias extracted |
+| Differential phase margin, gain 8, ff | at least 60 | 87.598 | deg | ff gain=8 | 87.598 | 87.598 | met, OTA and bias extracted |
+| Differential phase margin, gain 8, ff_hot | at least 60 | 89.469 | deg | ff_hot gain=8 | 89.469 | 89.469 | met, OTA and bias extracted |
+| Lowest common-mode loop phase margin (CMFB in both phases, any local CM loop) | at least 50 | 65.759 | deg | ss_cold gain=1 | 65.759 | 76.226 | met, OTA and bias extracted |
+| THD at gain 4, 1.2 Vpp differential output, 64-sample transistor record | at most -60 | -79.602 | dBc | ff_hot | -85.427 | -79.602 | met, OTA and bias extracted |
+| Magnitude of the gain error (slope) at gain 8 under mismatch | at most 1 | 0.57731 | % | ff_hot sample 10 | 0.2386 | 0.57731 | met, OTA and bias extracted |
+| Input-referred noise at gain 8 and 85 C, estimated from .noise plus kT/C | at most 100 | 86.463 | uV | ss_cold temp=85 | 76.648 | 86.463 | met, OTA and bias extracted |
 | Bias settled within 1% after the supply ramp ends, start-up leg off | at most 10 | 0.080073 | us | ss ramp_us=1 | 0.040704 | 0.080073 | met, OTA and bias extracted |
-| Model against transistors, settled output at gain 8 | at most 1 | 0.03055 | mV | ff_hot | 0.01007 | 0.03055 | met, model, parameters from the OTA and bias extracted circuit |
-| THD at gain 8 from a 4096-sample model record | at most -70 | -77.755 | dBc | ff_hot | -85.37 | -77.755 | met (stretch), model, parameters from the OTA and bias extracted circuit |
-| SNDR at gain 8 from a 4096-sample model record | at least 62 | 56.683 | dB | ss | 56.683 | 57.864 | missed (stretch), model, parameters from the OTA and bias extracted circuit |
+| Model against transistors, settled output at gain 8 | at most 1 | 0.03472 | mV | ss_cold | 0.01083 | 0.03472 | met, model, parameters from the OTA and bias extracted circuit |
+| THD at gain 8 from a 4096-sample model record | at most -70 | -77.395 | dBc | ff_hot | -85.38 | -77.395 | met (stretch), model, parameters from the OTA and bias extracted circuit |
+| SNDR at gain 8 from a 4096-sample model record | at least 62 | 56.683 | dB | ss | 56.683 | 57.871 | missed (stretch), model, parameters from the OTA and bias extracted circuit |
 | Failures in the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met, RTL and gate netlist in Icarus |
 | Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met, RTL and gate netlist in Icarus |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 1.1974 | ns | tt | 1.1974 | 1.1974 | met, routed by the OpenROAD flow |
@@ -128,23 +127,23 @@ From the CI run of 2026-12-26 on commit 9f7d9e1 (make test on a clean clone with
 | Fall of the output CM per volt of vcmfb, so the passive SC CMFB closes a negative loop | at least 1 | 8.5693 | V/V | ss | 8.5693 | 10.014 | met, OTA and bias extracted |
 | Worst mid-rail switch on-resistance times its capacitance, per unit | at most 2 | 0.66609 | ns | ss_cold | 0.15711 | 0.66609 | met, OTA and bias extracted |
 | Spread of the input switch's on-resistance times Cs over the signal range | at most 0.2 | 0.12967 | ns | ss_cold | 0.010146 | 0.12967 | met, OTA and bias extracted |
-| Distance of the output CM from vcm at the end of p2 | at most 20 | 17.655 | mV | ff gain=1 | 0.3596 | 17.655 | met, OTA and bias extracted |
+| Distance of the output CM from vcm at the end of p2 | at most 20 | 16.497 | mV | ff gain=1 | 0.2664 | 16.497 | met, OTA and bias extracted |
 | Control outputs of the gate netlist that differ from the phase table | at most 0 | 0 |  | tt | 0 | 0 | met, OTA and bias extracted |
-| Held operating point of the loop bench against a transient of the same circuit (summing-node CM, vcmfb, output CM) | at most 10 | 0.46201 | mV | ss_cold gain=1 | 0.093982 | 0.46201 | met, OTA and bias extracted |
-| Held operating point of the noise bench against a transient of the same circuit (summing-node CM, vcmfb, output CM) | at most 10 | 0.35487 | mV | ff_hot temp=85 | 0.030616 | 0.35487 | met, OTA and bias extracted |
-| Output CM against vcm from the fourth p2 after reset, gain 8, vcmfb starting at 0 V (start 0) or vdd (start 1) | at most 20 | 26.029 | mV | ss start=0 | 5.0753 | 26.029 | missed, OTA and bias extracted |
-| Gain error of the real-number model at gain 8, drawn from the transistors | at most 1 | 0.46473 | % | ff_hot | 0.26608 | 0.46473 | met, model, parameters from the OTA and bias extracted circuit |
-| Gain error of the real-number model at gain 8, drawn from the transistors, typical corner | at most 1 | 0.34191 | % | tt | 0.34191 | 0.34191 | met, model, parameters from the OTA and bias extracted circuit |
+| Held operating point of the loop bench against a transient of the same circuit (summing-node CM, vcmfb, output CM) | at most 10 | 0.41523 | mV | ss_cold gain=1 | 0.10352 | 0.41523 | met, OTA and bias extracted |
+| Held operating point of the noise bench against a transient of the same circuit (summing-node CM, vcmfb, output CM) | at most 10 | 0.30283 | mV | ff_hot temp=85 | 0.03264 | 0.30283 | met, OTA and bias extracted |
+| Output CM against vcm from the fourth p2 after reset, gain 8, vcmfb starting at 0 V (start 0) or vdd (start 1) | at most 20 | 15.944 | mV | ss start=0 | 2.1194 | 15.944 | met, OTA and bias extracted |
+| Gain error of the real-number model at gain 8, drawn from the transistors | at most 1 | 0.46533 | % | ff_hot | 0.26625 | 0.46533 | met, model, parameters from the OTA and bias extracted circuit |
+| Gain error of the real-number model at gain 8, drawn from the transistors, typical corner | at most 1 | 0.34154 | % | tt | 0.34154 | 0.34154 | met, model, parameters from the OTA and bias extracted circuit |
 <!-- end results -->
 
 ### Drawn OTA
 
 <!-- results ota -->
-From the CI run of 2026-12-26 on commit 9f7d9e1 (make test on a clean clone with an empty HOME, signoff 1.6c, 1,971 s).
+From the CI run of 2026-12-26 on commit 9f1f742 (make test on a clean clone with an empty HOME, signoff 1.6c, 2,715 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential phase margin of the OTA alone at gain 1, its capacitor network and loads around it | at least 60 | 84.248 | deg | ff | 84.248 | 88.497 | met, extracted |
+| Differential phase margin of the OTA alone at gain 1, its capacitor network and loads around it | at least 60 | 83.429 | deg | ff | 83.429 | 87.504 | met, extracted |
 | OTA layout area | no limit | 21168 | um2 | the bounding box of ota | 21168 | 21168 | measured (stretch), layout |
 | N+ areas outside NWell with any point beyond 20 um of a substrate tie | at most 0 | 0 |  | tt | 0 | 0 | met, extracted |
 | Farthest point of N+ outside NWell from a substrate tie | no limit | 9.925 | um | tt | 9.925 | 9.925 | measured (stretch), extracted |
@@ -153,7 +152,7 @@ From the CI run of 2026-12-26 on commit 9f7d9e1 (make test on a clean clone with
 ### Drawn bias
 
 <!-- results bias -->
-From the CI run of 2026-12-26 on commit 9f7d9e1 (make test on a clean clone with an empty HOME, signoff 1.6c, 1,971 s).
+From the CI run of 2026-12-26 on commit 9f1f742 (make test on a clean clone with an empty HOME, signoff 1.6c, 2,715 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -166,7 +165,7 @@ From the CI run of 2026-12-26 on commit 9f7d9e1 (make test on a clean clone with
 ### Device operating points
 
 <!-- results schematic -->
-From the CI run of 2026-12-26 on commit 9f7d9e1 (make test on a clean clone with an empty HOME, signoff 1.6c, 1,971 s).
+From the CI run of 2026-12-26 on commit 9f1f742 (make test on a clean clone with an empty HOME, signoff 1.6c, 2,715 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -174,7 +173,7 @@ From the CI run of 2026-12-26 on commit 9f7d9e1 (make test on a clean clone with
 | Stage 1's output CM less vbo, the bias's copy of VGS7 | at least -3, at most 5 | 3.1016 | mV | ss | -0.63869 | 3.1016 | met, schematic |
 | VDS - VDSsat of M11, the vbp unit that feeds the nulling bias stack | at least 50 | 68.032 | mV | ss | 68.032 | 427.6 | met, schematic |
 | Overdrive of the triode nulling devices M16 | at least 100 | 156.6 | mV | ss_cold | 156.6 | 275.61 | met, schematic |
-| Nulling zero over the unity-gain frequency of the gain-1 loop | at least 1.1, at most 1.3 | 3.7146 |  | ff | 2.729 | 3.7146 | missed, schematic |
+| Nulling zero over the unity-gain frequency of the gain-1 loop | at least 1.1, at most 1.3 | 3.7167 |  | ff | 2.7315 | 3.7167 | missed, schematic |
 | gm7 times R16 (above 1 puts the zero in the left half-plane), tt | at least 1 | 5.664 |  | tt | 5.664 | 5.664 | met, schematic |
 | gm7 times R16 (above 1 puts the zero in the left half-plane), ss | at least 1 | 5.5513 |  | ss | 5.5513 | 5.5513 | met, schematic |
 | gm7 times R16 (above 1 puts the zero in the left half-plane), ss_cold | at least 1 | 5.8156 |  | ss_cold | 5.8156 | 5.8156 | met, schematic |
@@ -186,7 +185,9 @@ From the CI run of 2026-12-26 on commit 9f7d9e1 (make test on a clean clone with
 
 The curves come from `python3 tools/plots.py`, which runs the benches with the OTA and bias extracted
 and writes the pictures into `doc/`. The pictures here were drawn by that script on 2026-12-26 from
-the circuit of commit 9f7d9e1, the one of the CI run named in the tables above.
+the circuit of commit 9f7d9e1. The circuit of the CI run named in the tables above differs from it
+only in the CMFB's refresh capacitors (270 fF where it had 90 fF), which moved gain-8 settling at ss
+from 120.5 to 121.4 ns and noise by under 0.1%; the curves were not drawn again.
 
 ![Gain-8 settling at the five corners](plot_settle.png)
 
@@ -259,20 +260,16 @@ at every corner.
 
 The figures below come from the CI run named in the tables above unless an item names its own run.
 
-- After reset the output common mode takes more than four periods to come within 20 mV of vcm at
-  ss (26.0 mV at the fourth p2). The CMFB must build up the offset of vcmfb from vbc that the
-  stage-2 replica leaves, over several periods, and holding stage 1's output at vbo made that offset
-  larger.
-- At supply and corner combinations outside the five corners (the crossings record, runs of
-  2026-12-26), the worst found are ss devices at 1.08 V, 85 C with low passives, where the output
-  CM sits 27.4 mV below vcm and the bias's M11 keeps 13.7 mV of saturation margin, and ff devices at
+- At supply and corner combinations outside the five corners (the crossings record, a run of
+  2026-12-26 on commit 089890a), the worst found are ss devices at 1.08 V, 85 C with low passives,
+  where the output CM sits 22.0 mV below vcm and the bias's M11 keeps 13.7 mV of saturation margin, and ff devices at
   1.08 V, 85 C with low passives, where stage 1's input cascodes keep 49.2 mV against 50 mV. The
   gain error is 0.56% or less at every crossing.
 - The nulling zero sits at 2.7 to 3.7 times the gain-1 crossover, not at the 1.1 to 1.3 that the
-  design aims at, and the gain-1 margin spreads 6.46 deg over the corners against an aim of 3 deg.
+  design aims at, and the gain-1 margin spreads 6.85 deg over the corners against an aim of 3 deg.
   Every margin holds above 82 deg.
 - After an overdrive of one p2 at gain 8, stage 1's CM trim takes about 1 us to return (design
   review, F1). What that does to the samples that follow has not been measured yet; the
   common-mode recovery work takes it up.
-- Noise at gain 8 reads up to 86.4 uV (ss_cold, 85 C) against the 100 uV limit. About 70 uV of it is
+- Noise at gain 8 reads up to 86.5 uV (ss_cold, 85 C) against the 100 uV limit. About 70 uV of it is
   the sampled kT/C term, so only larger sampling capacitors would lower it much.
