@@ -16,7 +16,8 @@ set left 6.0
 # Run each track as far as its own channel's stripes (channel) or the net's in any channel (net)
 set track_reach channel
 
-# Map a drawn device to the netlist device it is sized from, with its share (whole, half or finger)
+# Map a drawn device to the netlist device it is sized from, with its share (whole, half, quarter
+# or finger)
 set parts {}
 
 # Read every device's sizes from the netlist
@@ -97,6 +98,7 @@ proc size {device key} {
         set fingers [lookup $device ng]
         switch $share {
             half {set value [expr {$value / 2}]}
+            quarter {set value [expr {$value / 4}]}
             finger {set value [expr {$value / $fingers}]}
         }
     }
@@ -117,6 +119,12 @@ proc fingers {device} {
                 error "layout: $device has an odd finger count and can't be split in halves"
             }
             return [expr {$count / 2}]
+        }
+        quarter {
+            if {$count % 4} {
+                error "layout: $device has a finger count that can't be split in quarters"
+            }
+            return [expr {$count / 4}]
         }
         finger {return 1}
     }
