@@ -547,3 +547,14 @@ Input cascodes short of room at ff, 1.08 V, 85 C with bcs passives
    before this change it followed the tail. The landing before read 50.6 mV there. Not fixed: it is
    0.8 mV short at one crossing and the five corners keep 57.9 mV or more. No resizing was run; by
    the relation above, a wider M1c lowers its VSG and its VDSsat together. It is listed in ``signoff/pending`` (crossing_m1c).
+
+OTA halves unequal in wiring capacitance (E4)
+   The OTA layout ran every track to trunks on the right of the rows, so each left-hand net crossed
+   the right half on its way out, Ccp's straps passed below Ccn, and Ct stood beside Ccn. The
+   symmetry script on that layout's extraction (``make all`` on commit 9f1f742) read 14.6 fF
+   between ccp's and ccn's capacitance to vss (38.8 against 24.2 fF) and 10.7 fF between ccn to
+   outp and ccp to outn (10.9 against 0.16 fF), against 1 fF. The cell is now drawn as its own
+   mirror image. Every net without a twin has a trunk on each side, every mirrored net runs to the
+   trunk of its own half, Ct sits on the axis between Ccp and Ccn, the trim comparator nests about
+   the axis, and the input pair is common-centroid in quarters whose nets swap tracks at the axis.
+   The worst difference is then 0.089 fF, inp against inn to vss (``make all`` on commit 6b73353).

@@ -216,7 +216,7 @@ does not use).
 | Configuration | Kind | What it judges |
 |---|---|---|
 | signoff/pga.toml | models | every row of the specification, on the whole PGA with the OTA and bias extracted |
-| signoff/ota.toml | analog | the drawn OTA: DRC, LVS, its gain-1 margin extracted, LU.b |
+| signoff/ota.toml | analog | the drawn OTA: DRC, LVS, its gain-1 margin extracted, LU.b, the wiring symmetry of its halves |
 | signoff/bias.toml | analog | the drawn bias: DRC, LVS, its start-up extracted, LU.b, two planted faults |
 | signoff/schematic.toml | models | device operating points that need the schematic's device names (saturation margins, Veff16, gm7 R16, the zero against the crossover) |
 
