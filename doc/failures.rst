@@ -558,3 +558,8 @@ OTA halves unequal in wiring capacitance (E4)
    trunk of its own half, Ct sits on the axis between Ccp and Ccn, the trim comparator nests about
    the axis, and the input pair is common-centroid in quarters whose nets swap tracks at the axis.
    The worst difference is then 0.089 fF, inp against inn to vss (``make all`` on commit 6b73353).
+
+Ct's plates swapped in the mirrored OTA layout
+   When Ct moved onto the axis, its bottom plate was first dropped to the trim strap and its top
+   plate to vdd, the other way round from the schematic, and the extraction's LVS found trim and vdd
+   unmatched. Ct's top plate now drops to trim and its bottom plate to vdd, and LVS matches.
