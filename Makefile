@@ -13,9 +13,9 @@ CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/
 CORNER ?= tt
 GAIN ?= 8
 
-.PHONY: all netlist logic bench loop test layout crossings model-check sweep-thd compare-nulling clean
+.PHONY: all netlist logic bench loop test cells layout crossings model-check sweep-thd compare-nulling clean
 
-all: netlist logic layout build/bench/pga_open.spice
+all: netlist logic cells build/bench/pga_open.spice
 
 # Leaf cells from xschem
 netlist: $(NETLISTS)
@@ -58,7 +58,15 @@ test: all
 
 # Drawn cells: Magic on the kit's generators, then EXTBlock over the poly resistors; the netlists
 # that the benches simulate are signoff's Magic extraction with each device's fingers merged
-layout: build/gds/bias.gds build/gds/ota.gds build/pex/bias.spice build/pex/ota.spice
+DRAWN := bias ota
+cells: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/pex/%.spice)
+
+# Drawn cells signed off: DRC, netgen LVS and their rows on the extracted netlists
+layout: cells
+	@for cell in $(DRAWN); do \
+	  echo "== signoff run signoff/$$cell.toml"; \
+	  signoff run signoff/$$cell.toml || exit 1; \
+	done
 
 build/gds/%_magic.gds: layout/%.tcl layout/cells.tcl build/netlist/%.spice
 	@mkdir -p build/gds

@@ -96,7 +96,7 @@ samples, the gain error under mismatch its ten samples at each corner, every ben
    extracted OTA held 185 MOS instances where its schematic holds 22, and ngspice spends nearly all
    of a time step evaluating devices. The PGA's configuration now simulates signoff's Magic
    extraction with each device's fingers joined into one instance with a multiplier
-   (``tools/merge_devices.tcl``, run by ``make layout``; signoff checks that this netlist matches the
+   (``tools/merge_devices.tcl``, run by ``make cells``; signoff checks that this netlist matches the
    schematic and holds Magic's capacitance). The PGA with its fixture went from 670 to 510 MOS
    instances, of which the logic's kit cells are now half. The benches of the whole PGA ran 23 to
    35% faster (func 23%, thd 23%, loop 28%, model 33%, noise 35%). sampler_ron, which holds no drawn

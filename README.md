@@ -38,41 +38,7 @@ registers the gain code and gates the phases onto the switches.
 The tables are `spec/table.md` of each configuration in one CI run, at the five corners of the
 locked limits (tt, ss, ss_cold, ff, ff_hot), gain error at gain 8 with ten mismatch samples at each.
 `tools/results.py` copies them here and into the datasheet in `doc/`, and each table
-names the run it comes from. The Status column says where each figure comes from. In
-`signoff/pga.toml` the OTA and the bias are extracted from their layouts (capacitance only) and the
-sampler, the CMFB and the logic run from their schematics, so signoff's own table calls such a row
-"met on the schematic". The extracted netlists that the PGA's benches simulate are Magic's, written
-by `signoff extract`, with the fingers of each device joined into one instance with a multiplier
-(`tools/merge_devices.tcl`, run by `make layout`): the OTA's 296 fingers become 29 devices with the
-same wiring capacitance. On the OTA of that time (185 fingers as 22 devices) the merge cut each PGA
-bench's simulation time by about a quarter (func 23%, loop 28%, thd 23% against the run of
-2026-12-25 on b0309e9). On the drawn OTA and bias in their gain-1 network, the two netlists give the
-same operating point, gain and noise to within 2e-8 of each figure (`tests/merge_devices.test` on
-commit 0a145a5, whose bound is 1e-5; a merge that loses two of the tail's 32 fingers fails it). The
-drawn OTA's and bias's own configurations sign off on Magic's netlist as written. The model's rows compare the real-number model with that circuit at the same
-corner. The rows below the locked ones are the project's own. The SNDR of the model's 4096-sample
-record (a stretch row that gates nothing) misses 62 dB at every corner, because the input-referred
-noise of about 77 uV at gain 8 limits a 75 mV peak input to about 57 dB (see the design failures).
-
-In that run `signoff run` ended SIGNOFF PASS on the whole PGA, the drawn OTA and the drawn bias, and
-SIGNOFF OPEN on the schematic's device rows, with one open item: the zero's place, 2.73 to 3.72 times
-the gain-1 crossover against the project's 1.1 to 1.3. With the zero near 1.2 times the crossover the
-gain-1 margin spread 8.6 deg over the corners, against 8 deg. gm7 times R16, the product that the
-nulling scheme holds by W/L ratios, spreads 4.88% of its mean over the five corners, within the
-project's 5% goal. From the fourth p2 after reset the output CM is within 15.9 mV of vcm (ss), and in
-steady state within 16.5 mV at every corner and gain (ff, gain 1). The CMFB's refresh capacitors are
-three times its sense capacitors, so that each p2 removes most of the CM error that reset leaves (see
-the design failures, under the output CM after reset). The lowest CM loop margin is 65.8 deg
-(ss_cold, gain 1).
-
-Noise reads 86.4 uV at ss_cold against its 100 uV limit, within the 90 uV that the design aims at so
-that extraction of the rest of the PGA can still add summing-node capacitance. The estimate
-integrates from 100 kHz, because current noise into the summing nodes only builds up from reset to
-the end of p2 (see the design failures). At the crossing corners every block works, and stage 1's
-tail keeps 77.8 mV of saturation margin or more; four figures miss their rows there, the output CM at
-ss, 1.08 V, 85 C with low passives among them (see the crossings record in `doc/`). Seven of the
-fifty mismatch runs of `gainerr` found their operating point only through ngspice's transient
-fallback, which signoff notes. Every figure not met is listed in `signoff/pending`.
+names the run it comes from. The Status column says where each figure comes from.
 
 ### Whole PGA
 
@@ -187,6 +153,50 @@ From the CI run of 2026-12-26 on commit 9f1f742 (make test on a clean clone with
 | gm7 times R16 (above 1 puts the zero in the left half-plane), ff_hot | at least 1 | 5.5386 |  | ff_hot | 5.5386 | 5.5386 | met, schematic |
 <!-- end results -->
 
+### Notes on the results
+
+In `signoff/pga.toml` the OTA and the bias are extracted from their layouts (capacitance only) and the
+sampler, the CMFB and the logic run from their schematics, so signoff's own table calls such a row
+"met on the schematic". The extracted netlists that the PGA's benches simulate are Magic's, written
+by `signoff extract`, with the fingers of each device joined into one instance with a multiplier
+(`tools/merge_devices.tcl`, run by `make cells`): the OTA's 296 fingers become 29 devices with the
+same wiring capacitance. On the OTA of that time (185 fingers as 22 devices) the merge cut each PGA
+bench's simulation time by about a quarter (func 23%, loop 28%, thd 23% against the run of
+2026-12-25 on b0309e9). On the drawn OTA and bias in their gain-1 network, the two netlists give the
+same operating point, gain and noise to within 2e-8 of each figure (`tests/merge_devices.test` on
+commit 0a145a5, whose bound is 1e-5; a merge that loses two of the tail's 32 fingers fails it). The
+drawn OTA's and bias's own configurations sign off on Magic's netlist as written. The model's rows compare the real-number model with that circuit at the same
+corner. The rows below the locked ones are the project's own. The SNDR of the model's 4096-sample
+record (a stretch row that gates nothing) misses 62 dB at every corner, because the input-referred
+noise of about 77 uV at gain 8 limits a 75 mV peak input to about 57 dB (see the design failures).
+
+In that run `signoff run` ended SIGNOFF PASS on the whole PGA, the drawn OTA and the drawn bias, and
+SIGNOFF OPEN on the schematic's device rows, with one open item: the zero's place, 2.73 to 3.72 times
+the gain-1 crossover against the project's 1.1 to 1.3. With the zero near 1.2 times the crossover the
+gain-1 margin spread 8.6 deg over the corners, against 8 deg. gm7 times R16, the product that the
+nulling scheme holds by W/L ratios, spreads 4.88% of its mean over the five corners, within the
+project's 5% goal. From the fourth p2 after reset the output CM is within 15.9 mV of vcm (ss), and in
+steady state within 16.5 mV at every corner and gain (ff, gain 1). The CMFB's refresh capacitors are
+three times its sense capacitors, so that each p2 removes most of the CM error that reset leaves (see
+the design failures, under the output CM after reset). The lowest CM loop margin is 65.8 deg
+(ss_cold, gain 1).
+
+Noise reads 86.5 uV at ss_cold against its 100 uV limit, within the 90 uV that the design aims at so
+that extraction of the rest of the PGA can still add summing-node capacitance. The estimate
+integrates from 100 kHz, because current noise into the summing nodes only builds up from reset to
+the end of p2 (see the design failures). At the crossing corners every block works, and stage 1's
+tail keeps 77.8 mV of saturation margin or more; four figures miss their rows there, the output CM at
+ss, 1.08 V, 85 C with low passives among them (see the crossings record in `doc/`). Seven of the
+fifty mismatch runs of `gainerr` found their operating point only through ngspice's transient
+fallback, which signoff notes. Every figure not met is listed in `signoff/pending`.
+
+The specification asks for two of the kit's rules to be measured by a script of the project's own
+as well. LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) is measured
+by `tools/lub.py` on each drawn cell, a row of its configuration. The wide-line spacing rules (M1.e,
+M1.f, M2.e to M5.f and TM2.bR) are checked by signoff's DRC from the kit's deck on each drawn cell
+and are not measured a second time, because the project repeats none of the checks that signoff
+makes.
+
 ## Use
 
 You need ngspice, xschem, Yosys, Magic, netgen, Icarus Verilog, OpenROAD with its flow scripts
@@ -202,7 +212,9 @@ make test                     # unit tests, then signoff run on every configurat
 
 `make loop GAIN=1` prints the differential and common-mode phase margins by return ratio. `make
 netlist` and `make logic` write the leaf cells' netlists and the logic's gate netlist under `build/`,
-and `make layout` draws the OTA and the bias into `build/gds/`. `make crossings` runs each block's
+`make cells` draws and extracts the OTA and the bias into `build/`, and `make layout` draws them and
+then runs `signoff run` on their configurations, which runs the kit's DRC and netgen LVS and
+simulates the extracted netlists against their rows. `make crossings` runs each block's
 shortest bench at the corners where the ranges cross (see the crossings record in `doc/`). `make
 model-check CORNER=ss` draws the real-number model's parameters from the transistors at that corner,
 runs the model in Icarus and compares the two (see the model's guide in `doc/`). `make sweep-thd`
