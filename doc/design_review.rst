@@ -173,8 +173,8 @@ Review of the signed-off landing
 
 The landing that signed off the whole PGA, the drawn OTA and the drawn bias at five corners was
 reviewed by reading its netlists and benches and by short runs of them. E1 is its finding on the
-nulling scheme. Its findings on common-mode recovery, layout symmetry, the noise band and the make
-target (E2 to E7) are taken up with the common-mode recovery work and are not part of this table.
+nulling scheme, and E2 to E7 its findings on common-mode recovery, layout symmetry, the noise band,
+the make target and the kit's measured rules.
 
 .. list-table::
    :header-rows: 1
@@ -198,6 +198,30 @@ target (E2 to E7) are taken up with the common-mode recovery work and are not pa
        tail keeps its room at every supply, and vbp's diode is fed by a copy of M13.
      - ``ota_op`` (rows gm7_r16 and their spread, o1_offset, sat_margin); ``loop`` (pm_cm,
        stage 1's CM loop in both phases); the crossings record
+   * - E4
+     - The drawn OTA coupled its halves unequally: ccn to outp 10.1 fF where ccp to outn had
+       0.26 fF, because Ccp's straps passed under Ccn. A CM disturbance reaches the differential
+       output through the difference.
+     - minor
+     - The OTA is drawn as its own mirror image, with a trunk on each side for every net without
+       a twin, Ct on the axis and the input pair common-centroid in quarters. ``tools/symmetry.tcl``
+       reads the extracted OTA and prints the largest difference between mirrored nets, couplings
+       to the other half included: 14.6 fF before, 0.089 fF after (``make all`` on commit 6b73353).
+     - ``signoff/ota.toml`` row symmetry (at most 1 fF); ``tests/symmetry.test``
+   * - E6
+     - make layout drew and extracted the OTA and the bias but ran no DRC and resimulated nothing.
+     - minor
+     - ``make cells`` draws and extracts; ``make layout`` draws and then runs ``signoff run`` on
+       ``signoff/ota.toml`` and ``signoff/bias.toml`` (both SIGNOFF PASS in a run on commit
+       aa69aaf).
+     - ``make layout``
+   * - E7
+     - Of the two kit rules that the specification asks the project to measure, only LU.b was, and
+       no project file said where the wide-line spacing rules are checked.
+     - minor
+     - The README says that LU.b is measured by ``tools/lub.py`` and that the spacing rules are
+       checked by signoff's DRC from the kit's deck and not measured a second time.
+     - README, notes on the results
 
 Review of the stage-1 CM loop change
 ------------------------------------
