@@ -127,25 +127,22 @@ set fb_held_value = "$&fb_held"
 set ocm_held_value = "$&ocm_held"
 set held_err_value = "$&held_err"
 
-* output noise with p2 held, integrated from 100 kHz to 2 GHz
-* Current noise into the summing nodes (gate tunnelling of the pair, off switches) reaches the output
-* through Cf as a 1/f^2 spectrum, but Cf and the summing nodes are reset every period, so it only
-* builds up for the time since p1e opened, about 250 ns. That equals the spectrum's integral from
-* 1/(2 pi^2 250 ns), about 200 kHz, and 100 kHz keeps margin. The sum from 1 kHz, which counts
-* milliseconds of build-up, is printed beside it.
+* output noise with p2 held, by device and source
+* The stage has no correlated double sampling, so the sample keeps the OTA's voltage noise, flicker
+* included, down to the lowest bin of a 4096-sample record at 2 MS/s: channel noise counts from
+* 500 Hz. Current into the summing nodes only builds up from reset to the end of p2, about 250 ns,
+* which equals its 1/f^2 spectrum's integral from 1/(2 pi^2 250 ns), so it counts from 200 kHz.
+* tools/noise_split.tcl sorts the sources and sums each class from its own summary.
 alter @vinp[acmag] = 1
-noise v(outp,outn) vinp dec 20 100k 2g
-let vn_out = onoise_total
-set vn_out_value = "$&vn_out"
+noise v(outp,outn) vinp dec 20 500 2g 1
+print all > noise_channel.txt
 
 * write the output spectrum for the datasheet's plot
 setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum
-setplot noise2
 
-noise v(outp,outn) vinp dec 20 1k 2g
-let vn_out = onoise_total
-set vn_out_1k_value = "$&vn_out"
+noise v(outp,outn) vinp dec 20 200k 2g 1
+print all > noise_current.txt
 alter @vinp[acmag] = 0
 
 * summing node in p1 after p1e has opened: total capacitance, then the share that is Cs. The
@@ -170,12 +167,10 @@ set share_value = "$&share"
 * sampled charge on each side, referred by Cs, both sides
 setplot const
 let g = $g_value
-let vn_ota_uv = $vn_out_value / g * 1e6
-let vn_ota_1k_uv = $vn_out_1k_value / g * 1e6
 let csum_ff = $csum_value * 1e15
 let cs_ff = $share_value * csum_ff
 let vn_samp_uv = sqrt(2 * 1.380649e-23 * $kelvin_value / ($share_value^2 * $csum_value)) * 1e6
-let vn_in_uv = sqrt(vn_ota_uv^2 + vn_samp_uv^2)
+print g vn_samp_uv > noise_terms.txt
 echo "sum_tran = $sum_p2_value"
 echo "sum_held = $sum_held_value"
 echo "vcmfb_tran = $fb_p2_value"
@@ -186,9 +181,6 @@ echo "held_err_mv = $held_err_value"
 echo "g = $&g"
 echo "csum_ff = $&csum_ff"
 echo "cs_ff = $&cs_ff"
-echo "vn_ota_uv = $&vn_ota_uv"
-echo "vn_ota_1k_uv = $&vn_ota_1k_uv"
 echo "vn_samp_uv = $&vn_samp_uv"
-echo "vn_in_uv = $&vn_in_uv"
 .endc
 .end

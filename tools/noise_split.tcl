@@ -40,6 +40,15 @@ set source_class {
     {body 1/f noise} channel
     {end 1 resistance thermal noise} channel
     {end 2 resistance thermal noise} channel
+    {end 1 parasitic shot noise} current
+    {end 2 parasitic shot noise} current
+    rgsal channel
+    rgpv channel
+    rend channel
+    rsub channel
+    rac channel
+    Igc current
+    Igov current
 }
 
 # Switches whose channel touches a summing node, directly or through a top plate
