@@ -195,12 +195,13 @@ let errors[2] = abs(ocm_held - $ocm_p2_value) * 1000
 let held_err = vecmax(errors)
 set held_err_value = "$&held_err"
 
-* output noise with p2 held, from 100 kHz as in the noise bench, since the summing nodes are reset
-* every period
+* output noise with p2 held, by device and source, as in the noise bench: channel noise from 500 Hz
+* and current into the summing nodes from 200 kHz, split by tools/noise_split.tcl
 alter @vinp[acmag] = 1
-noise v(outp,outn) vinp dec 20 100k 2g
-let vn_out = onoise_total
-set vn_out_value = "$&vn_out"
+noise v(outp,outn) vinp dec 20 500 2g 1
+print all > noise_channel.txt
+noise v(outp,outn) vinp dec 20 200k 2g 1
+print all > noise_current.txt
 alter @vinp[acmag] = 0
 
 * summing node in p1 after p1e has opened: total capacitance, then the share that is Cs
@@ -224,13 +225,10 @@ set share_value = "$&share"
 * sampled charge on each side, referred by Cs, both sides
 setplot const
 let g = $g_value
-let vn_ota_uv = $vn_out_value / g * 1e6
 let vn_samp_uv = sqrt(2 * 1.380649e-23 * $kelvin_value / ($share_value^2 * $csum_value)) * 1e6
-let vn_in_uv = sqrt(vn_ota_uv^2 + vn_samp_uv^2)
+print g vn_samp_uv > noise_terms.txt
 echo "held_err_mv = $held_err_value"
 echo "g = $&g"
-echo "vn_ota_uv = $&vn_ota_uv"
 echo "vn_samp_uv = $&vn_samp_uv"
-echo "vn_in_uv = $&vn_in_uv"
 .endc
 .end

@@ -224,8 +224,13 @@ proc model_bench::run {} {
     # Run the transistors
     puts "model: transistor run at $env(SIGNOFF_CORNER) (blocks.sp)"
     flush stdout
+    # Run ngspice in the run's folder, where the deck writes its noise summaries
     set log [file join $directory blocks.log]
-    if {[catch {exec -ignorestderr ngspice -b [file join $directory blocks.sp] >& $log} message]} {
+    set here [pwd]
+    cd $directory
+    set failed [catch {exec -ignorestderr ngspice -b [file join $directory blocks.sp] >& $log} message]
+    cd $here
+    if {$failed} {
         error "ngspice failed on blocks.sp: $message (see $log)"
     }
     set text [read_file $log]
@@ -234,7 +239,14 @@ proc model_bench::run {} {
             error "ngspice reported '$line' (see $log)"
         }
     }
-    set names {tau_ns ts_1mv_ns held_err_mv g vn_ota_uv vn_samp_uv vn_in_uv}
+
+    # Split the noise by source class as the noise bench does
+    if {[catch {exec [info nameofexecutable] [file join $root tools noise_split.tcl] $directory 2>@1} \
+            split]} {
+        error "noise_split failed: $split"
+    }
+    append text \n $split
+    set names {tau_ns ts_1mv_ns held_err_mv g vn_channel_uv vn_current_uv vn_samp_uv vn_in_uv}
     for {set period 1} {$period <= 15} {incr period} {
         lappend names vo_$period vi_$period
     }
