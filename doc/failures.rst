@@ -196,10 +196,12 @@ Noise counts the off switches' kT/C at hot corners
    switches' channels, and with the redesigned stage 1 the input pair's gate tunnelling) reaches the
    output through Cf as a 1/f^2 spectrum, and .noise integrated from 1 kHz counts a millisecond of
    its build-up. The summing nodes and Cf are reset every period, so it builds up for about 250 ns,
-   which equals the integral from about 200 kHz. ``noise`` now integrates from 100 kHz and prints
-   the OTA part from 1 kHz beside it (vn_ota_1k_uv). With the redesigned OTA, extracted, at 85 C:
+   which equals the integral from about 200 kHz. ``noise`` then integrated every source from 100 kHz
+   and printed the OTA part from 1 kHz beside it. With the redesigned OTA, extracted, at 85 C:
    ff reads 88.4 uV (OTA part 53.8 uV, 100.4 uV from 1 kHz) and tt 84.1 uV (52.4 and 59.9 uV),
-   from ``signoff sim signoff/pga.toml noise --corner ff --at temp=85`` and the same at tt.
+   from ``signoff sim signoff/pga.toml noise --corner ff --at temp=85`` and the same at tt. Only the
+   current noise is now counted from 200 kHz, and the channel noise from 500 Hz (see the entry on
+   the OTA's flicker noise).
 
 First operating point of gainerr at ff
    At ff with the second mismatch draw, the reset-state operating point fails gmin and source stepping
@@ -374,7 +376,8 @@ Noise above the 90 uV aim at ss_cold, three attempts
    The aim is met since stage 1's CM loop was referenced to the bias: in the CI run of 2026-12-26 on
    commit 9f7d9e1 ``noise`` reads 86.4 uV at ss_cold on the drawn cells (88.2 uV on the schematic in
    a run at the same circuit before the vbc centring), and 76.7 to 86.4 uV over the five corners.
-   No run here separates which part of that change lowered it.
+   No run here separates which part of that change lowered it. With the OTA's channel noise counted
+   from 500 Hz the same circuit reads 88.0 uV at ss_cold (see the entry on the OTA's flicker noise).
 
 Switch-control edges from the flow's port buffers
    The first routed pga_ctrl drove every control output through the sg13g2_buf_1 that the flow
@@ -547,3 +550,40 @@ Input cascodes short of room at ff, 1.08 V, 85 C with bcs passives
    before this change it followed the tail. The landing before read 50.6 mV there. Not fixed: it is
    0.8 mV short at one crossing and the five corners keep 57.9 mV or more. No resizing was run; by
    the relation above, a wider M1c lowers its VSG and its VDSsat together. It is listed in ``signoff/pending`` (crossing_m1c).
+
+Flicker noise of the OTA left out of the noise estimate (E5)
+   ``noise`` integrated the held p2's output noise from 100 kHz, which is right for current into the
+   summing nodes, since the reset clears that charge every period. The OTA's voltage noise is not
+   cleared, because the stage has no correlated double sampling, so the sample keeps it at the full
+   noise gain down to the lowest bin of the record (488 Hz for 4096 samples at 2 MS/s), and the
+   estimate left out the OTA's flicker noise below 100 kHz.
+
+   ``noise`` now runs .noise twice with ngspice's summary by device and source, from 500 Hz and from
+   200 kHz, and ``tools/noise_split.tcl`` sums every source of each class from its own summary.
+   Channel noise (thermal and flicker) and the thermal noise of resistances count from 500 Hz. Gate
+   current and junction noise count from 200 kHz, as does all the noise of the switches at the
+   summing nodes and top plates (MNRS, MNE*, MNP*). A source name outside both classes stops the
+   run. Read from the same summaries at ss_cold, the switches at the summing nodes give 18.3 uV from
+   500 Hz and 8.0 uV from 200 kHz, and the pair's gate current 10.8 and 0.5 uV. The other current
+   sources give 0.07 uV either way. At gain 8 the enable switches are on, and most of the 8.0 uV is
+   their thermal noise, which the band's start moves by under 0.5%.
+
+   ``signoff sim signoff/pga.toml noise -j 2 --corner tt,ss,ss_cold,ff,ff_hot --at gain=8`` on
+   commit 45beab3, OTA and bias extracted, at 85 C:
+
+   =======  ==============  ==========  ==============  ============  =========
+   Corner   Channel noise   Of it       Current noise   Sampled term  Total
+                            flicker
+   =======  ==============  ==========  ==============  ============  =========
+   tt       48.7 uV         21.3 uV     8.3 uV          65.7 uV       82.2 uV
+   ss       49.5 uV         21.5 uV     7.8 uV          62.1 uV       79.8 uV
+   ss_cold  53.2 uV         22.8 uV     8.0 uV          69.6 uV       88.0 uV
+   ff       49.4 uV         21.4 uV     9.3 uV          69.9 uV       86.2 uV
+   ff_hot   46.2 uV         20.2 uV     8.1 uV          62.3 uV       78.0 uV
+   =======  ==============  ==========  ==============  ============  =========
+
+   The input pair gives about 90% of the flicker power (M1 and M2 15.3 uV each at ss_cold), and the
+   bleeds Mb1 and Mb2 4.3 uV each. The same runs' output spectra, integrated whole from 100 kHz as
+   before, give 80.8, 78.3, 86.4, 84.8 and 76.6 uV in the order of the table, so the split adds 1.3
+   to 1.6 uV. The total stays within the design's 90 uV aim at every corner, 2.0 uV under it at
+   ss_cold, so no device was changed.

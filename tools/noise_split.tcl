@@ -16,7 +16,8 @@ proc usage {} {
 # of a device's series and substrate resistances and of the kit's resistors counts with it. Current
 # noise into the summing nodes only builds up from reset to the end of p2, so it counts from 200 kHz.
 # Gate current and junction noise elsewhere is white up to tens of MHz, where its band start makes
-# no difference.
+# no difference. The groups below are PSP (the MOS devices), JUNCAP (diodes), ngspice's own
+# resistor (in the MIM capacitors), R3 (rppd and the other poly resistors) and the MOS varactor.
 set source_class {
     idid channel
     igig channel
@@ -33,22 +34,26 @@ set source_class {
     igd current
     ibs current
     ibd current
+
     shot current
+
     thermal channel
     1overf channel
+
     {body thermal noise} channel
     {body 1/f noise} channel
     {end 1 resistance thermal noise} channel
     {end 2 resistance thermal noise} channel
     {end 1 parasitic shot noise} current
     {end 2 parasitic shot noise} current
+
     rgsal channel
     rgpv channel
     rend channel
     rsub channel
     rac channel
-    Igc current
-    Igov current
+    igc current
+    igov current
 }
 
 # Switches whose channel touches a summing node, directly or through a top plate
@@ -103,8 +108,9 @@ proc read_values {path} {
 }
 
 # Split a summary into {device source value} entries and its total
-# A device's own total (onoise_total_DEVICE) is left out, because ngspice 45's OSDI devices add
-# their first source's input-referred noise into it. The split is checked against the plot's total.
+# A device's own total (onoise_total_DEVICE) is left out, because for the kit's OSDI devices ngspice
+# 45 writes a figure there that is not the sum of the device's sources. The sources are checked
+# against the plot's total instead.
 proc read_summary {path} {
     global source_class
     set total ""
@@ -113,7 +119,7 @@ proc read_summary {path} {
         if {$name eq "onoise_total"} {
             set total $value
         } elseif {[string match onoise_total_* $name]} {
-            lappend names [string range $name 13 end] $value
+            lappend names [string tolower [string range $name 13 end]] $value
         } elseif {$name ne "inoise_total" && ![string match inoise_total_* $name]} {
             fail "$path holds '$name', which is no noise summary entry"
         }
