@@ -131,7 +131,15 @@ test noise-split-2.7 {missing terms} -body {
     lrange [split_failure $folder] 0 1
 } -result {1 0}
 
-test noise-split-2.8 {no folder and no SIGNOFF_DIR} -body {
+test noise-split-2.8 {summaries in which no switch at the summing nodes is found} -body {
+    set folder [edited_case renamed noise_current.txt {
+        string map {.xsamp_p.xmnrs. .xsampler.xmnrs.} $text
+    }]
+    set result [split_failure $folder]
+    list {*}[lrange $result 0 1] [regexp {no device matches the summing-node switches} [lindex $result 2]]
+} -result {1 0 1}
+
+test noise-split-2.9 {no folder and no SIGNOFF_DIR} -body {
     lrange [split_failure] 0 1
 } -result {1 0}
 

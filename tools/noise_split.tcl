@@ -223,6 +223,21 @@ set from_channel [read_summary [file join $folder noise_channel.txt]]
 set from_current [read_summary [file join $folder noise_current.txt]]
 lassign [read_terms [file join $folder noise_terms.txt]] gain sampled
 
+# Check that the switch patterns still name devices of the netlist
+# A renamed instance would otherwise move its switches' leakage noise to the channel class unseen.
+set switches 0
+foreach entry $from_current {
+    foreach pattern $summing_switches {
+        if {[string match $pattern [lindex $entry 0]]} {
+            incr switches
+            break
+        }
+    }
+}
+if {$switches == 0} {
+    fail "no device matches the summing-node switches ([join $summing_switches {, }])"
+}
+
 # Sum each class from its own summary
 # A source that the classes do not know stops the split, so that no source counts as zero.
 set power [dict create channel 0.0 current 0.0 flicker 0.0]
