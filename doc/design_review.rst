@@ -208,6 +208,16 @@ the make target and the kit's measured rules.
        reads the extracted OTA and prints the largest difference between mirrored nets, couplings
        to the other half included: 14.6 fF before, 0.089 fF after (``make all`` on commit 6b73353).
      - ``signoff/ota.toml`` row symmetry (at most 1 fF); ``tests/symmetry.test``
+   * - E5
+     - noise integrated the held p2's .noise from 100 kHz, which leaves out the OTA's flicker noise
+       below it, though the sample keeps the OTA's voltage noise down to the lowest bin of a
+       4096-sample record because the stage has no correlated double sampling.
+     - minor
+     - ``noise`` runs .noise from 500 Hz and from 200 kHz and ``tools/noise_split.tcl`` sums each
+       source of ngspice's summary in its class: channel noise, flicker included, from 500 Hz,
+       current noise into the summing nodes from 200 kHz. At ss_cold the total reads 88.0 uV, of
+       which 22.8 uV is flicker noise (commit 45beab3).
+     - ``noise`` (noise_g8); ``tests/noise_split.test``
    * - E6
      - make layout drew and extracted the OTA and the bias but ran no DRC and resimulated nothing.
      - minor

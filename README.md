@@ -306,7 +306,7 @@ OpenROAD, KLayout and the flow scripts for these two benches.
 | flow | the OpenROAD flow script for pga_ctrl with its settings, constraints and report parser |
 | model | the real-number SystemVerilog model of the PGA and its Icarus testbench (`tools/model_bench.tcl` draws its parameters) |
 | benches | ngspice testbenches, one for each row, and block benches |
-| tools | the THD spectrum, the open-loop netlist for the loop and noise benches, the LU.b measurement, the model's bench, the bench timer, the datasheet's plots and results tables |
+| tools | the THD spectrum, the open-loop netlist for the loop and noise benches, the noise split by source class, the mirrored wiring capacitance of the drawn OTA, the LU.b measurement, the model's bench, the bench timer, the datasheet's plots and results tables |
 | tests | unit tests (`tclsh tests/all.tcl`), their cases (among them the hand-written netlists that the OTA and bias sheets must netlist to), the netlists that the redrawn CMFB and sampler sheets are proved equal to (fixtures), and the planted faults |
 | signoff | the sign-off configurations, the locked limits, the crossing corners and the pending list |
 | doc | datasheet, model guide, design review, design failures, crossings, THD sweep, CI time, plots and layout pictures |
