@@ -8,7 +8,9 @@ the whole PGA's configuration, and ``make crossings`` runs them. The figures bel
 run of ``make crossings`` on 2026-12-26 at commit 089890a, the OTA with stage 1's CM trim on vbo and
 the CMFB's refresh capacitors at three times its sense capacitors, with the OTA and the bias
 extracted except in ``ota_op``, which reads device probes and runs with ``--schematic``. The run took
-26 minutes on eight cores.
+26 minutes on eight cores. ``ota_op`` was run again at the eight crossings at commit 6708357, with stage 1's
+series PMOS M1c and M2c 0.6 um long instead of 0.5 um, and the columns from stage 1's margin to
+ID7/ID13 come from that run.
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -89,10 +91,10 @@ ramp and dead state, at most 10 us) and ``func`` at gain 8 (gain error at most 1
      - 1.0
      - 0
      - 84.9
-     - 74.1
-     - 140.4
+     - 77.7
+     - 140.3
      - 374.4
-     - **2.96**
+     - **3.03**
      - 5.67
      - 34.5
      - 0.048
@@ -103,11 +105,11 @@ ramp and dead state, at most 10 us) and ``func`` at gain 8 (gain error at most 1
      - 1.2
      - 0
      - 85.4
-     - 70.7
-     - 126.6
+     - 74.2
+     - 126.4
      - 205.2
-     - **2.92**
-     - 5.62
+     - **3.00**
+     - 5.61
      - 31.5
      - 0.057
      - 0.44
@@ -120,7 +122,7 @@ ramp and dead state, at most 10 us) and ``func`` at gain 8 (gain error at most 1
      - 77.8
      - 77.8
      - 294.5
-     - **3.09**
+     - **3.17**
      - 5.88
      - 33.2
      - 0.061
@@ -131,12 +133,12 @@ ramp and dead state, at most 10 us) and ``func`` at gain 8 (gain error at most 1
      - 1.8
      - 0
      - 85.3
-     - 60.3
-     - 118.4
+     - 57.7
+     - 118.1
      - **13.7**
-     - **3.13**
+     - **3.26**
      - 5.64
-     - 27.3
+     - 27.2
      - 0.060
      - 0.54
      - **-22.0**
@@ -145,10 +147,10 @@ ramp and dead state, at most 10 us) and ``func`` at gain 8 (gain error at most 1
      - -0.7
      - 0
      - 84.4
-     - **49.2**
-     - 130.1
+     - 52.8
+     - 129.9
      - 153.9
-     - **3.38**
+     - **3.48**
      - 5.62
      - 30.8
      - 0.048
@@ -162,7 +164,7 @@ ramp and dead state, at most 10 us) and ``func`` at gain 8 (gain error at most 1
      - 79.4
      - 79.4
      - 466.2
-     - **3.30**
+     - **3.38**
      - 5.77
      - 38.5
      - 0.056
@@ -176,7 +178,7 @@ ramp and dead state, at most 10 us) and ``func`` at gain 8 (gain error at most 1
      - 92.6
      - 92.6
      - 265.4
-     - **2.96**
+     - **3.03**
      - 5.64
      - 33.0
      - 0.067
@@ -187,12 +189,12 @@ ramp and dead state, at most 10 us) and ``func`` at gain 8 (gain error at most 1
      - 1.7
      - 0
      - 84.1
-     - 91.2
-     - 108.8
+     - 93.5
+     - 108.7
      - 217.4
-     - **3.33**
+     - **3.42**
      - 5.69
-     - 31.5
+     - 31.4
      - 0.049
      - 0.38
      - -4.6
@@ -200,7 +202,7 @@ ramp and dead state, at most 10 us) and ``func`` at gain 8 (gain error at most 1
 The tail M5 keeps 77.8 mV of VDS - VDSsat or more at every crossing (118.4 mV at ss, 1.08 V, 85 C
 with bcs passives, where the landing before this change kept 7.6 mV), because vcmi now follows
 vdd less a PMOS VSG. gm7 R16 stays between 5.62 and 5.88 at the crossings. Every block works at
-every crossing, and four figures miss their rows:
+every crossing, and three figures miss their rows:
 
 - The output CM is 22.0 mV below vcm at ss, 1.08 V, 85 C with bcs passives, against 20 mV (3.0 mV
   in the landing before stage 1's CM trim, 27.4 mV before the larger refresh capacitors, run of
@@ -211,10 +213,7 @@ every crossing, and four figures miss their rows:
   high supply).
 - M11 in the bias keeps 13.7 mV of VDS - VDSsat at ss, 1.08 V, 85 C with bcs passives, against the
   50 mV of its row at the five corners (design review, F4).
-- Stage 1's least margin is 49.2 mV at ff, 1.08 V, 85 C with bcs passives, 0.8 mV short of 50 mV.
-  The device is the input pair's series PMOS M1c and M2c, whose gate is on vss: its room is about
-  its own VSG less o1, and o1 now sits at vbo.
-- The zero sits at 2.92 to 3.37 times the crossover at every crossing, outside the project's 1.1 to
+- The zero sits at 3.00 to 3.48 times the crossover at every crossing, outside the project's 1.1 to
   1.3, as at the five corners (Design failures, margin spread with the zero at 1.2 times the
   crossover).
 
