@@ -547,3 +547,61 @@ Input cascodes short of room at ff, 1.08 V, 85 C with bcs passives
    before this change it followed the tail. The landing before read 50.6 mV there. Not fixed: it is
    0.8 mV short at one crossing and the five corners keep 57.9 mV or more. No resizing was run; by
    the relation above, a wider M1c lowers its VSG and its VDSsat together. It is listed in ``signoff/pending`` (crossing_m1c).
+
+Output CM after a step of the input CM (E2)
+   ``cm_offset`` moves both inputs 150 mV below (cm_step -150) or above (cm_step 150) vcm and reads
+   the output CM at the end of the first two p2 at the new common mode, against the project's
+   20 mV. On the drawn OTA and bias (the bench of commit d9b9396 on the design of 9f1f742,
+   ``signoff sim signoff/pga.toml cm_offset --corner C --at cm_step=-150,150``) it misses at ss,
+   ss_cold and ff. The gain error at the new common mode stays within 0.61% (ss, cm_step 150).
+
+   =========  =====================  ===================  ===================
+   Corner     Output CM before step  First p2, step -150  First p2, step 150
+   =========  =====================  ===================  ===================
+   tt         -2.1 mV                18.0 mV              15.7 mV
+   ss         -15.9 mV               3.7 mV               26.9 mV
+   ss_cold    -8.7 mV                32.6 mV              26.4 mV
+   ff         12.3 mV                39.3 mV              5.8 mV
+   ff_hot     -5.1 mV                11.2 mV              16.3 mV
+   =========  =====================  ===================  ===================
+
+   At gain 8 the input capacitors move the summing-node CM by about 125 mV in p2, and the reset
+   puts it back at vcmi in p1. The tail follows by 118 to 122 mV, and stage 1's output CM ends the
+   first p2 3.3 to 9.0 mV off. M7 turns that into an output CM step about 25 to 30 times as large,
+   and the CMFB in p2 (sense and refresh capacitors against M6b's gate) takes out about five sixths
+   of it, which leaves 11 to 41 mV. In the ss_cold run with the step below vcm, stage 1's output CM
+   falls 18 mV early in the p2 and the trim climbs at about 0.45 mV/ns, which brings it back to
+   9 mV by the end of the p2. But the step is there in p2 only, and the trim nulls stage 1's output
+   over the whole period, so it moves back in p1. The output CM before the step also sits 15.9 mV below vcm
+   at ss and 12.3 mV above it at ff, which leaves only 4 to 8 mV for the step at those corners.
+   The attempts ran on the schematic (the same deck read 30.5 mV at ss_cold, step -150, and
+   27.1 mV at ss, step 150) with netlists passed by ``-D``:
+
+   ==============================================================  ====================  ===================
+   Change                                                          ss_cold, step -150    ss, step 150
+   ==============================================================  ====================  ===================
+   none                                                            30.5 mV               27.1 mV
+   1: Ct a quarter of its area (12.9 um square), so the trim is    4.1 mV                not run
+   about four times faster
+   2: as 1, and the CMFB's sense and refresh capacitors twice as   not run               20.9 mV
+   large (10.9 and 18.87 um square)
+   3: as 2, with Ct a sixth of its area (10.53 um square)          not run               19.97 mV
+   ==============================================================  ====================  ===================
+
+   Attempt 1 cuts the step's share at ss_cold from 39.3 to 16.0 mV, but it also moves the settled
+   output CM there 3.1 mV further below vcm. Attempt 2 leaves 5.0 mV of step at ss on top of
+   15.9 mV of settled error, and at ff with the step below vcm it reads 25.9 mV (9.5 mV settled
+   above vcm and 16.4 mV of step, against 39.3 mV on the drawn cells). Attempt 3 meets ss by
+   0.03 mV. By the trim's rate in these runs, a trim fast enough to take out the rest within a p2
+   at ff would need its integrator near the crossover of stage 1's fast CM loop, and no loop run
+   was made with any attempt, so none is kept.
+
+   As a measure of the cure, a scratch copy on the drawn cells took the bottom-plate switches of
+   both arrays to one ideal source that steps to the new input CM at the start of the p1 that
+   samples it, which is where the bottom plates would settle if the two arrays were joined in p2
+   instead of each taken to vcm. The summing-node CM then moves by 2 mV or less, and ``cm_offset``
+   reads 15.1 and 18.4 mV at ss and 8.0 and 17.3 mV at ss_cold (steps -150 and 150). At ss_cold
+   with the step above vcm the output CM still moves by 8.7 mV, with stage 1's output 2.2 mV off,
+   which no run here explains. Two changes would reach the row: sampling that does not pass the
+   input CM to the summing nodes, or a CMFB with integral action that also takes out the settled
+   error. Both change the architecture and wait for their own review, and the row stays open.
