@@ -600,8 +600,8 @@ Output CM after a step of the input CM (E2)
    both arrays to one ideal source that steps to the new input CM at the start of the p1 that
    samples it, which is where the bottom plates would settle if the two arrays were joined in p2
    instead of each taken to vcm. The summing-node CM then moves by 2 mV or less, and ``cm_offset``
-   reads 15.1 and 18.4 mV at ss and 8.0 and 17.3 mV at ss_cold (steps -150 and 150). At ss_cold
-   with the step above vcm the output CM still moves by 8.7 mV, with stage 1's output 2.2 mV off,
-   which no run here explains. Two changes would reach the row: sampling that does not pass the
+   reads 15.1 and 18.4 mV at ss, 8.0 and 17.3 mV at ss_cold and 11.7 and 3.8 mV at ff (steps -150
+   and 150). With the step above vcm the output CM still moves by 8.7 mV at ss_cold and 8.6 mV at
+   ff, with stage 1's output 2.2 and 1.6 mV off, which no run here explains. Two changes would reach the row: sampling that does not pass the
    input CM to the summing nodes, or a CMFB with integral action that also takes out the settled
    error. Both change the architecture and wait for their own review, and the row stays open.
