@@ -198,6 +198,27 @@ the make target and the kit's measured rules.
        tail keeps its room at every supply, and vbp's diode is fed by a copy of M13.
      - ``ota_op`` (rows gm7_r16 and their spread, o1_offset, sat_margin); ``loop`` (pm_cm,
        stage 1's CM loop in both phases); the crossings record
+   * - E2
+     - With both inputs 150 mV below vcm at ss_cold, gain 8, the output CM was 80 mV off vcm in the
+       first p2 and 61 mV in the second, because each refresh of the CMFB moved vcmfb little
+       against M6b's gates, and every bench centred its inputs on vcm.
+     - serious
+     - Not fixed yet. The refresh capacitors are three times the sense capacitors (Design failures,
+       output CM after reset with o1 held at vbo), and ``cm_offset`` reads 39.3 mV at ff, 32.6 mV
+       at ss_cold and 26.9 mV at ss in the first p2 (bench of commit d9b9396 on the design of
+       9f1f742). The input capacitors move the summing-node CM by about 125 mV in p2, and three
+       attempts with a faster trim and larger CMFB capacitors left 25.9 mV at ff. Joining the two
+       arrays' bottom plates in p2 is proposed and goes to its own review before it is built.
+     - ``cm_offset`` (cm_offset, cm_offset_gain), listed in ``signoff/pending``
+   * - E3
+     - At ff_hot, gain 8, after two periods with the inputs at opposite rails, the second period's
+       sample read 1.5 mV from a steady run, against the settling row's 1 mV band.
+     - serious
+     - Not reproduced on the current design: ``overload`` reads every sample from the second
+       period on within 0.028 mV of the steady run at the five corners (bench of commit d9b9396).
+       The row fails when the summing-node reset cannot clear the overload's charge: with the reset
+       switch MNRS at 0.15u/4u instead of 10u/0.2u it reads 211 mV at ff_hot.
+     - ``overload``
    * - E4
      - The drawn OTA coupled its halves unequally: ccn to outp 10.1 fF where ccp to outn had
        0.26 fF, because Ccp's straps passed under Ccn. A CM disturbance reaches the differential
