@@ -682,3 +682,81 @@ Output CM after a step of the input CM (E2)
    ff, with stage 1's output 2.2 and 1.6 mV off, which no run here explains. Two changes would reach the row: sampling that does not pass the
    input CM to the summing nodes, or a CMFB with integral action that also takes out the settled
    error. Both change the architecture and wait for their own review, and the row stays open.
+
+M11 out of room at the ss, 1.08 V, 85 C crossing with bcs passives (F4, continued)
+   With M11 already a vbp unit, ``ota_op`` on the schematic at that crossing (``signoff sim
+   signoff/crossings.toml ota_op --schematic``, commit cb92f0d) read 13.7 mV of VDS - VDSsat on M11
+   against the 50 mV of its row. M11 sees vdd less vbr, 190.3 mV there, and its VDSsat of 176.6 mV
+   is the overdrive of every vbp unit. vbr is vbo plus VGS18. vbo must stay M7's VGS at M12's
+   density, and M11 must stay one vbp unit, because ID7 is 24 times ID12. VGS18 is then the only
+   term that the stack can give up. The low passives raise the constant-gm current, and with it
+   both VGS18 and the VDSsat. A lower VGS18 also lowers M16's overdrive and raises R16, so gm7 R16
+   rises and its spread over the corners moves.
+
+   The search edited M18 in the built bias netlist and ran ``ota_op`` at the crossing and at the
+   five corners (``signoff sim signoff/schematic.toml ota_op``), both on commit cb92f0d:
+
+   ======================  ===========  =============  ============  ======  =============
+   M18 fingers, W/L (um)   M11 at the   M11, least of  gm7 R16       Spread  Veff16, least
+                           crossing     five corners                         (mV)
+   ======================  ===========  =============  ============  ======  =============
+   5, 0.8/2 (before)       13.7 mV      68.0 mV        5.54 to 5.82  4.88%   156.6
+   6, 0.8/2                36.8 mV      90.3 mV        6.16 to 6.54  6.00%   142.4
+   7, 0.8/2                55.6 mV      108.0 mV       6.74 to 7.23  6.96%   131.1
+   10, 0.8/2               95.7 mV      133.9 mV       8.36 to 9.17  9.23%   107.2
+   7, 0.8/2.5              34.3 mV      88.4 mV        6.03 to 6.63  9.46%   140.8
+   5, 0.8/1.5              40.8 mV      93.3 mV        6.29 to 6.57  4.31%   144.4
+   6, 0.8/1.5 (best)       62.1 mV      109.9 mV       7.01 to 7.31  4.26%   131.6
+   5, 0.8/1                71.2 mV      108.2 mV       7.08 to 7.54  6.27%   133.3
+   7, 0.8/1.5              79.1 mV      120.0 mV       7.69 to 8.02  4.18%   121.3
+   6, 0.8/1.2              78.5 mV      115.9 mV       7.62 to 7.93  3.99%   125.5
+   ======================  ===========  =============  ============  ======  =============
+
+   At M16's own L of 2 um every finger added buys about 20 mV of room and 1% of spread, so the
+   50 mV cannot be met inside the 5% goal. At L = 1.5 um the spread stays near 4%. The best candidate is
+   six 0.8u/1.5u fingers, the smallest rise of gm7 R16 among the sizes that clear 50 mV inside
+   the 5% goal, because the zero falls with R16 and a zero nearer the crossover widens the gain-1
+   margin spread (margin spread with the zero at 1.2 times the crossover). M18 is then shorter
+   than M16's fingers, and their tracking rests on the five corners' figures above.
+
+   The best candidate, commit 7a079b5 on a side branch, was run in full. ``func``,
+   ``cmstart``, ``startup``, ``settle``, ``loop``, ``ota_loop``, ``noise`` and ``thd`` ran with the
+   OTA and the bias drawn, and ``ota_op`` on the schematic:
+
+   =============================================  ==================================  =================
+   Row                                            Figure                              Before
+   =============================================  ==================================  =================
+   m11_margin at ss, 1.08 V, 85 C, bcs passives   62.1 mV                             13.7 mV
+   m11_margin, five corners                       109.9 mV or more (ss_cold)          68.0 mV (ss)
+   gm7 R16 spread, five corners                   4.26% (7.01 to 7.31)                4.88%
+   veff16                                         131.6 mV (ss_cold)                  156.6 mV
+   sat_margin                                     57.4 mV (ff_hot)                    57.9 mV
+   Zero over the gain-1 crossover                 1.92 to 2.71                        2.73 to 3.72
+   vocm_err, gains 1 and 8 at ss and ff           16.3 mV (ff, gain 1)                16.5 mV
+   cm_start, ss and ff                            15.7 mV (ss)                        15.9 mV
+   startup, five corners, both ramps              0.080 us (ss)                       0.080 us
+   settle_g8, five corners                        124.6 ns (ss)                       121.4 ns
+   Gain-1 margin, five corners                    87.4 (ff) to 95.1 deg, spread 7.8   spread 6.85 deg
+   Gain-2 margin, five corners                    88.5 (ff) to 94.8 deg, spread 6.3   spread 5.67 deg
+   Gain-4 margin, five corners                    89.4 (ff) to 93.8 deg, spread 4.4   spread 4.28 deg
+   Gain-8 margin, five corners                    89.9 (ff) to 92.7 deg, spread 2.8   spread 2.72 deg
+   pm_cm, five corners and four gains             65.2 deg (ss_cold, gain 1)          65.8 deg
+   OTA alone, gain-1 margin (``ota_loop``)        88.7 deg (ff)                       83.4 deg
+   noise_g8, five processes at 85 C               87.8 uV (ss_cold)                   86.5 uV
+   thd_g4, ff_hot and ss                          -79.6 dBc (ff_hot)                  -79.6 dBc
+   =============================================  ==================================  =================
+
+   The figures before are those of the CI run on commit 9f1f742, and on the schematic those of
+   ``ota_op`` on cb92f0d. At the eight crossings M11 keeps 62.1 mV or more, and stage 1's least
+   margin at ff, 1.08 V, 85 C with bcs passives reads 48.5 mV (49.2 mV before). M11's larger VDS
+   raises its current through channel-length modulation (ID12 0.8% higher at tt), and at that
+   crossing o1 sits 0.7 mV higher. ``func`` at gain 8 reads the output CM 21.9 mV from vcm at ss,
+   1.08 V, 85 C with bcs passives (22.0 mV before) and 16.8 mV at ff, 1.32 V, -40 C with wcs
+   passives (17.0 mV). ``signoff run signoff/bias.toml`` ended SIGNOFF PASS on the six-finger
+   layout.
+
+   The change is not kept. It leaves the gain-1 margin spread 0.23 deg inside its locked 8 deg, it
+   costs stage 1 another 0.7 mV at the crossing where its input cascodes are tightest, and it gives
+   up M18 and M16's shared finger, on which the tracking of R16 by W/L ratios rests (design review,
+   E1). M18 keeps five 0.8u/2u fingers, and M11's room at that crossing stays in
+   ``signoff/pending`` (crossing_m11) with this search as its attempts.
