@@ -719,7 +719,7 @@ M11 out of room at the ss, 1.08 V, 85 C crossing with bcs passives (F4, continue
    margin spread (margin spread with the zero at 1.2 times the crossover). M18 is then shorter
    than M16's fingers, and their tracking rests on the five corners' figures above.
 
-   The best candidate, commit 7a079b5 on a side branch, was run in full. ``func``,
+   The best candidate was run in full in a separate worktree on cb92f0d, which was not merged. ``func``,
    ``cmstart``, ``startup``, ``settle``, ``loop``, ``ota_loop``, ``noise`` and ``thd`` ran with the
    OTA and the bias drawn, and ``ota_op`` on the schematic:
 
