@@ -340,3 +340,58 @@ corrected. G1 to G3 are faults that the build itself met.
      - The zero sits near 3 times the crossover (M16 at 40 fingers) and Cc is 1.7 pF, so the
        spread is 6.2 deg on the schematic. The zero row's 1.1 to 1.3 stays open.
      - ``loop`` (pm_dm rows and their spread goals)
+
+Review of the joined bottom plates
+----------------------------------
+
+To keep an input CM offset off the summing nodes (E2), the two arrays' bottom plates would be joined
+in p2 by one transmission gate per group instead of each being switched to vcm. Before it was
+built, its one-page description was reviewed by a reviewer with no part in it, who had the
+specification, the plan and a copy of the project, built the change in that copy (a join cell of
+N 5u/0.5u and P 10u/0.2u gates per unit, pga_ctrl's va to vd on while disabled or in reset, ja to jd
+in p2 for enabled groups) and ran it with the OTA and bias drawn. The change is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - ``cm_offset`` at ff, gain 8, inputs 150 mV above vcm: 84.4 mV in the first p2 (48.2 mV in
+       the second) with the change, where the design reads 6.0 mV. The summing-node CM rises
+       146 mV, the tail comes within 65 mV of vdd at 1.32 V, and the CM trim moves by 208 mV.
+     - serious
+     - Not built as proposed (H2).
+     - ``cm_offset``
+   * - H2
+     - With real switches the summing-node CM still steps 81 to 146 mV in the first p2, 0.54 to
+       0.98 of the offset. The input gates' channel charge, which depends on the input CM, is
+       released onto the bottom plates when p1 falls (the plates' CM falls from 0.510 to 0.340 V at
+       ff with the offset below vcm, against 18 mV with the input at vcm). Today the vcm switches
+       remove that charge in p2, and joined plates keep it. The description's 2 mV came from a run
+       with an ideal source on the plates.
+     - serious
+     - Cancel the input gates' channel charge (N and P charge balanced, or half-size dummy gates on
+       the complements), or widen the OTA's input CM range, and repeat the motivating run with real
+       switches at every corner and both offsets, printing the summing-node CM step and the tail's
+       room to vdd.
+     - ``cm_offset``; listed in ``signoff/pending``
+   * - H3
+     - With the input at vcm at ff, gain 8, the summing-node CM sits 22 mV above vcmi in p2 with the
+       change, and the settled output CM error grows from 12.4 to 14.2 mV.
+     - minor
+     - As H2.
+     - ``func`` (vocm_err)
+
+Found sound in the same copy: the differential gain and its p and n mismatch (cm_offset_gain
+0.2399% against 0.2398%), settling at ss_cold (117.3 ns), the joining gate's time constant against
+the 2 ns budget, pm_cm at ss, gain 8 (92.6 deg in p2), overload at tt, THD at ff_hot, gain 4
+(-79.3 dBc), gain 1 with the offset, the first period after reset, and the new controls'
+non-overlap (15 ns). Not checked: the offset below vcm at tt, ss and ff_hot, the loop at other gains
+and corners, the joining gates' noise, mismatch, power, start-up, the model, the crossings, a reset
+in mid-period and a drawn join cell.
+

@@ -681,7 +681,10 @@ Output CM after a step of the input CM (E2)
    and 150). With the step above vcm the output CM still moves by 8.7 mV at ss_cold and 8.6 mV at
    ff, with stage 1's output 2.2 and 1.6 mV off, which no run here explains. Two changes would reach the row: sampling that does not pass the
    input CM to the summing nodes, or a CMFB with integral action that also takes out the settled
-   error. Both change the architecture and wait for their own review, and the row stays open.
+   error. Both change the architecture and wait for their own review, and the row stays open. The first,
+   joined bottom plates in p2, was reviewed before it was built and is not built: with real switches
+   the input gates' channel charge still moves the summing-node CM by 81 to 146 mV, and ``cm_offset``
+   at ff with the offset above vcm reads 84.4 mV (design review, H1 to H3).
 
 M11 out of room at the ss, 1.08 V, 85 C crossing with bcs passives (F4, continued)
    With M11 already a vbp unit, ``ota_op`` on the schematic at that crossing (``signoff sim

@@ -224,13 +224,14 @@ outside the phase timing of the operating conditions.
 
 | Cell | Area | Notes |
 |---|---|---|
-| ota | 21,168 um2 | input pair common-centroid with dummies, stage 2's halves mirrored about the axis, each nulling device folded into halves in two rows |
+| ota | 21,918 um2 | drawn as its own mirror image, input pair common-centroid in quarters with dummies, Ct on the axis, a trunk on each side for every net without a twin, each nulling device folded into halves in two rows |
 | bias | 4,679 um2 | beta multiplier's 1:4 pair interdigitated, RB one rppd |
 
 Every port is labelled on metal in each cell's top level. Both cells have zero DRC errors in the kit's
-deck, match their schematics in LVS, and keep every NMOS within 20 um of a substrate tie (9.9 um at
-most in the OTA and 13.6 um in the bias). The areas and these figures are from the CI run named in
-the tables above.
+deck, match their schematics in LVS, and keep every NMOS within 20 um of a substrate tie (9.1 um at
+most in the OTA and 13.6 um in the bias). The OTA's mirrored nets differ by at most 0.089 fF in
+wiring capacitance, couplings to the other half included (its symmetry row, at most 1 fF). The areas
+and these figures are from the CI run named in the tables above.
 
 ![OTA layout](ota_layout.png) ![Bias layout](bias_layout.png)
 
