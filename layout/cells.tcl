@@ -233,6 +233,27 @@ proc place_trunks {right} {
     }
 }
 
+# Stripe positions of a placed device, from the generator's labels; the last stripe of a
+# multi-finger device has no label and mirrors the first
+proc stripe_positions {name count x1 x2} {
+    set stripes {}
+    if {$count == 1} {
+        foreach label {D S} {
+            goto $name/$label
+            lappend stripes [lindex [box values] 0] [lindex [box values] 1]
+        }
+        return $stripes
+    }
+    for {set finger 0} {$finger < $count} {incr finger} {
+        set label [expr {$finger % 2 ? "S$finger" : "D$finger"}]
+        goto $name/$label
+        lappend stripes [lindex [box values] 0] [lindex [box values] 1]
+    }
+    lassign $stripes first_x first_y
+    lappend stripes [expr {$x1 + $x2 - $first_x}] $first_y
+    return $stripes
+}
+
 # Wire the stripes and gates to their tracks
 proc wire_devices {} {
     global placed track_y row_channels own_gate stub_half wire_half
@@ -241,22 +262,7 @@ proc wire_devices {} {
         select cell $name
         lassign [box values] x1 y1 x2 y2
 
-        # Collect the stripe positions from the generator's labels
-        set stripes {}
-        if {$count == 1} {
-            foreach label {D S} {
-                goto $name/$label
-                lappend stripes [lindex [box values] 0] [lindex [box values] 1]
-            }
-        } else {
-            for {set finger 0} {$finger < $count} {incr finger} {
-                set label [expr {$finger % 2 ? "S$finger" : "D$finger"}]
-                goto $name/$label
-                lappend stripes [lindex [box values] 0] [lindex [box values] 1]
-            }
-            lassign $stripes first_x first_y
-            lappend stripes [expr {$x1 + $x2 - $first_x}] $first_y
-        }
+        set stripes [stripe_positions $name $count $x1 $x2]
 
         # Drop each stripe to its track below
         set index 0

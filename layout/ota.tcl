@@ -245,22 +245,7 @@ proc wire_halves {} {
         select cell $name
         lassign [box values] x1 y1 x2 y2
 
-        # Collect the stripe positions from the generator's labels
-        set stripes {}
-        if {$count == 1} {
-            foreach label {D S} {
-                goto $name/$label
-                lappend stripes [lindex [box values] 0] [lindex [box values] 1]
-            }
-        } else {
-            for {set finger 0} {$finger < $count} {incr finger} {
-                set label [expr {$finger % 2 ? "S$finger" : "D$finger"}]
-                goto $name/$label
-                lappend stripes [lindex [box values] 0] [lindex [box values] 1]
-            }
-            lassign $stripes first_x first_y
-            lappend stripes [expr {$x1 + $x2 - $first_x}] $first_y
-        }
+        set stripes [stripe_positions $name $count $x1 $x2]
 
         # Drop each stripe to its track below
         set index 0
