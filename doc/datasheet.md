@@ -185,9 +185,8 @@ From the CI run of 2026-12-26 on commit 9f1f742 (make test on a clean clone with
 
 The curves come from `python3 tools/plots.py`, which runs the benches with the OTA and bias extracted
 and writes the pictures into `doc/`. The pictures here were drawn by that script on 2026-12-26 from
-the circuit of commit 9f7d9e1. The circuit of the CI run named in the tables above differs from it
-only in the CMFB's refresh capacitors (270 fF where it had 90 fF), which moved gain-8 settling at ss
-from 120.5 to 121.4 ns and noise by under 0.1%; the curves were not drawn again.
+the circuit of commit d939d99, whose netlists and extraction are those of the CI run named in the
+tables above.
 
 ![Gain-8 settling at the five corners](plot_settle.png)
 
