@@ -8,9 +8,7 @@ the whole PGA's configuration, and ``make crossings`` runs them. The figures bel
 run of ``make crossings`` on 2026-12-26 at commit 089890a, the OTA with stage 1's CM trim on vbo and
 the CMFB's refresh capacitors at three times its sense capacitors, with the OTA and the bias
 extracted except in ``ota_op``, which reads device probes and runs with ``--schematic``. The run took
-26 minutes on eight cores. ``ota_op`` was run again at the eight crossings at commit 6708357, with stage 1's
-series PMOS M1c and M2c 0.6 um long instead of 0.5 um, and the columns from stage 1's margin to
-ID7/ID13 come from that run.
+26 minutes on eight cores.
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -91,10 +89,10 @@ ramp and dead state, at most 10 us) and ``func`` at gain 8 (gain error at most 1
      - 1.0
      - 0
      - 84.9
-     - 77.7
-     - 140.3
+     - 74.1
+     - 140.4
      - 374.4
-     - **3.03**
+     - **2.96**
      - 5.67
      - 34.5
      - 0.048
@@ -105,11 +103,11 @@ ramp and dead state, at most 10 us) and ``func`` at gain 8 (gain error at most 1
      - 1.2
      - 0
      - 85.4
-     - 74.2
-     - 126.4
+     - 70.7
+     - 126.6
      - 205.2
-     - **3.00**
-     - 5.61
+     - **2.92**
+     - 5.62
      - 31.5
      - 0.057
      - 0.44
@@ -122,7 +120,7 @@ ramp and dead state, at most 10 us) and ``func`` at gain 8 (gain error at most 1
      - 77.8
      - 77.8
      - 294.5
-     - **3.17**
+     - **3.09**
      - 5.88
      - 33.2
      - 0.061
@@ -133,12 +131,12 @@ ramp and dead state, at most 10 us) and ``func`` at gain 8 (gain error at most 1
      - 1.8
      - 0
      - 85.3
-     - 57.7
-     - 118.1
+     - 60.3
+     - 118.4
      - **13.7**
-     - **3.26**
+     - **3.13**
      - 5.64
-     - 27.2
+     - 27.3
      - 0.060
      - 0.54
      - **-22.0**
@@ -147,10 +145,10 @@ ramp and dead state, at most 10 us) and ``func`` at gain 8 (gain error at most 1
      - -0.7
      - 0
      - 84.4
-     - 52.8
-     - 129.9
+     - **49.2**
+     - 130.1
      - 153.9
-     - **3.48**
+     - **3.38**
      - 5.62
      - 30.8
      - 0.048
@@ -164,7 +162,7 @@ ramp and dead state, at most 10 us) and ``func`` at gain 8 (gain error at most 1
      - 79.4
      - 79.4
      - 466.2
-     - **3.38**
+     - **3.30**
      - 5.77
      - 38.5
      - 0.056
@@ -178,7 +176,7 @@ ramp and dead state, at most 10 us) and ``func`` at gain 8 (gain error at most 1
      - 92.6
      - 92.6
      - 265.4
-     - **3.03**
+     - **2.96**
      - 5.64
      - 33.0
      - 0.067
@@ -189,12 +187,12 @@ ramp and dead state, at most 10 us) and ``func`` at gain 8 (gain error at most 1
      - 1.7
      - 0
      - 84.1
-     - 93.5
-     - 108.7
+     - 91.2
+     - 108.8
      - 217.4
-     - **3.42**
+     - **3.33**
      - 5.69
-     - 31.4
+     - 31.5
      - 0.049
      - 0.38
      - -4.6
@@ -202,7 +200,7 @@ ramp and dead state, at most 10 us) and ``func`` at gain 8 (gain error at most 1
 The tail M5 keeps 77.8 mV of VDS - VDSsat or more at every crossing (118.4 mV at ss, 1.08 V, 85 C
 with bcs passives, where the landing before this change kept 7.6 mV), because vcmi now follows
 vdd less a PMOS VSG. gm7 R16 stays between 5.62 and 5.88 at the crossings. Every block works at
-every crossing, and three figures miss their rows:
+every crossing, and four figures miss their rows:
 
 - The output CM is 22.0 mV below vcm at ss, 1.08 V, 85 C with bcs passives, against 20 mV (3.0 mV
   in the landing before stage 1's CM trim, 27.4 mV before the larger refresh capacitors, run of
@@ -213,7 +211,10 @@ every crossing, and three figures miss their rows:
   high supply).
 - M11 in the bias keeps 13.7 mV of VDS - VDSsat at ss, 1.08 V, 85 C with bcs passives, against the
   50 mV of its row at the five corners (design review, F4).
-- The zero sits at 3.00 to 3.48 times the crossover at every crossing, outside the project's 1.1 to
+- Stage 1's least margin is 49.2 mV at ff, 1.08 V, 85 C with bcs passives, 0.8 mV short of 50 mV.
+  The device is the input pair's series PMOS M1c and M2c, whose gate is on vss: its room is about
+  its own VSG less o1, and o1 now sits at vbo.
+- The zero sits at 2.92 to 3.37 times the crossover at every crossing, outside the project's 1.1 to
   1.3, as at the five corners (Design failures, margin spread with the zero at 1.2 times the
   crossover).
 

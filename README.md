@@ -185,7 +185,7 @@ Noise reads 86.5 uV at ss_cold against its 100 uV limit, within the 90 uV that t
 that extraction of the rest of the PGA can still add summing-node capacitance. The estimate
 integrates from 100 kHz, because current noise into the summing nodes only builds up from reset to
 the end of p2 (see the design failures). At the crossing corners every block works, and stage 1's
-tail keeps 77.8 mV of saturation margin or more; three figures miss their rows there, the output CM at
+tail keeps 77.8 mV of saturation margin or more; four figures miss their rows there, the output CM at
 ss, 1.08 V, 85 C with low passives among them (see the crossings record in `doc/`). Seven of the
 fifty mismatch runs of `gainerr` found their operating point only through ngspice's transient
 fallback, which signoff notes. Every figure not met is listed in `signoff/pending`.

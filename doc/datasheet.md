@@ -262,7 +262,8 @@ The figures below come from the CI run named in the tables above unless an item 
 
 - At supply and corner combinations outside the five corners (the crossings record, a run of
   2026-12-26 on commit 089890a), the worst found are ss devices at 1.08 V, 85 C with low passives,
-  where the output CM sits 22.0 mV below vcm and the bias's M11 keeps 13.7 mV of saturation margin. The
+  where the output CM sits 22.0 mV below vcm and the bias's M11 keeps 13.7 mV of saturation margin, and ff devices at
+  1.08 V, 85 C with low passives, where stage 1's input cascodes keep 49.2 mV against 50 mV. The
   gain error is 0.56% or less at every crossing.
 - The nulling zero sits at 2.7 to 3.7 times the gain-1 crossover, not at the 1.1 to 1.3 that the
   design aims at, and the gain-1 margin spreads 6.85 deg over the corners against an aim of 3 deg.
