@@ -17,9 +17,7 @@ T {[135 uA]} 1460 -290 0 0 0.2 0.2 {}
 T {gate on vss, sets dn
 midway between the
 pair's headroom and
-its own, L 0.6u for
-50 mV of its own at
-ff, 1.08 V, 85 C, bcs
+its own
 [23.5 uA]} -460 -190 0 0 0.2 0.2 {}
 T {[23.5 uA]} 1460 -140 0 0 0.2 0.2 {}
 T {takes most of ID1 at dn, as
@@ -352,8 +350,8 @@ N 1940 50 1940 90 {lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 -550 0 0 {name=M5 l=0.5u w=256u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -560 -300 0 0 {name=M1 l=0.3u w=192u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1420 -300 0 1 {name=M2 l=0.3u w=192u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -560 -150 0 0 {name=M1c l=0.6u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1420 -150 0 1 {name=M2c l=0.6u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -560 -150 0 0 {name=M1c l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 -150 0 1 {name=M2c l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 100 0 0 {name=Mb1 l=2u w=9u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1660 100 0 1 {name=Mb2 l=2u w=9u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -560 150 0 0 {name=M3 l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}

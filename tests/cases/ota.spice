@@ -4,8 +4,8 @@
 XM5 tail vbp vdd vdd sg13_lv_pmos w=256u l=0.5u ng=32 m=1
 XM1 dn inp tail tail sg13_lv_pmos w=192u l=0.3u ng=24 m=1
 XM2 dp inn tail tail sg13_lv_pmos w=192u l=0.3u ng=24 m=1
-XM1c o1n_drive vss dn vdd sg13_lv_pmos w=32u l=0.6u ng=4 m=1
-XM2c o1p_drive vss dp vdd sg13_lv_pmos w=32u l=0.6u ng=4 m=1
+XM1c o1n_drive vss dn vdd sg13_lv_pmos w=32u l=0.5u ng=4 m=1
+XM2c o1p_drive vss dp vdd sg13_lv_pmos w=32u l=0.5u ng=4 m=1
 XMb1 dn cmz vss vss sg13_lv_nmos w=9u l=2u ng=3 m=1
 XMb2 dp cmz vss vss sg13_lv_nmos w=9u l=2u ng=3 m=1
 XM3 o1n_drive vbn vss vss sg13_lv_nmos w=40u l=2u ng=4 m=1
