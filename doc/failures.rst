@@ -549,8 +549,27 @@ Input cascodes short of room at ff, 1.08 V, 85 C with bcs passives
    crossing, against 50 mV, and the device is the input pair's series PMOS M1c and M2c, whose gate
    is on vss. Its room is about its own VSG less o1, and o1 now sits at vbo, a VGS above vss, where
    before this change it followed the tail. The landing before read 50.6 mV there. Not fixed: it is
-   0.8 mV short at one crossing and the five corners keep 57.9 mV or more. No resizing was run; by
-   the relation above, a wider M1c lowers its VSG and its VDSsat together. It is listed in ``signoff/pending`` (crossing_m1c).
+   0.8 mV short at one crossing and the five corners keep 57.9 mV or more. By the relation above,
+   M1c's room rests on its VSG less its VDSsat, so it gains only where M1c runs denser or longer.
+   ``ota_op --schematic`` at that crossing on edited netlists of commit c3d0fc5 read:
+
+   ==============  ============================  ====================
+   M1c and M2c     Stage 1's least margin (mV)   Gain-1 crossover
+   ==============  ============================  ====================
+   32u/0.5u        49.2                          48.0 MHz
+   64u/1u          41.4                          48.0 MHz
+   16u/0.5u        68.2                          41.3 MHz
+   24u/0.5u        58.7                          45.5 MHz
+   32u/1u          64.0                          41.8 MHz
+   32u/0.6u        52.8                          46.6 MHz
+   ==============  ============================  ====================
+
+   Every gain of room costs crossover frequency, because the higher dn takes room from the input pair
+   M1 and M2. 32u/0.6u kept 52.8 mV or more at every crossing and 61.5 mV at the five corners, and
+   settling at ss, gain 8 read 122.5 ns. But in the CI run on commit 116f70b the loop bench found no
+   operating point at ss_cold at any gain (Newton, gmin and source stepping all failed, with ngspice
+   naming vcmi), where the same layout with 0.5 um read 89.6 deg at gain 1. M1c and M2c are back at
+   0.5 um, and the crossing stays in ``signoff/pending`` (crossing_m1c).
 
 OTA halves unequal in wiring capacitance (E4)
    The OTA layout ran every track to trunks on the right of the rows, so each left-hand net crossed
@@ -605,8 +624,27 @@ Flicker noise of the OTA left out of the noise estimate (E5)
    to 1.6 uV. The total stays within the design's 90 uV aim at every corner, 2.0 uV under it at
    ss_cold, so no device was changed.
 
-   0.8 mV short at one crossing and the five corners keep 57.9 mV or more. No resizing was run; by
-   the relation above, a wider M1c lowers its VSG and its VDSsat together. It is listed in ``signoff/pending`` (crossing_m1c).
+   0.8 mV short at one crossing and the five corners keep 57.9 mV or more. By the relation above,
+   M1c's room rests on its VSG less its VDSsat, so it gains only where M1c runs denser or longer.
+   ``ota_op --schematic`` at that crossing on edited netlists of commit c3d0fc5 read:
+
+   ==============  ============================  ====================
+   M1c and M2c     Stage 1's least margin (mV)   Gain-1 crossover
+   ==============  ============================  ====================
+   32u/0.5u        49.2                          48.0 MHz
+   64u/1u          41.4                          48.0 MHz
+   16u/0.5u        68.2                          41.3 MHz
+   24u/0.5u        58.7                          45.5 MHz
+   32u/1u          64.0                          41.8 MHz
+   32u/0.6u        52.8                          46.6 MHz
+   ==============  ============================  ====================
+
+   Every gain of room costs crossover frequency, because the higher dn takes room from the input pair
+   M1 and M2. 32u/0.6u kept 52.8 mV or more at every crossing and 61.5 mV at the five corners, and
+   settling at ss, gain 8 read 122.5 ns. But in the CI run on commit 116f70b the loop bench found no
+   operating point at ss_cold at any gain (Newton, gmin and source stepping all failed, with ngspice
+   naming vcmi), where the same layout with 0.5 um read 89.6 deg at gain 1. M1c and M2c are back at
+   0.5 um, and the crossing stays in ``signoff/pending`` (crossing_m1c).
 
 Output CM after a step of the input CM (E2)
    ``cm_offset`` moves both inputs 150 mV below (cm_step -150) or above (cm_step 150) vcm and reads
