@@ -38,7 +38,8 @@ registers the gain code and gates the phases onto the switches.
 The tables are `spec/table.md` of each configuration in one CI run, at the five corners of the
 locked limits (tt, ss, ss_cold, ff, ff_hot), gain error at gain 8 with ten mismatch samples at each.
 `tools/results.py` copies them here and into the datasheet in `doc/`, and each table
-names the run it comes from. The Status column says where each figure comes from.
+names the run it comes from. The Status column says where each figure comes from. The design has
+changed since that run (see the first of the notes below).
 
 ### Whole PGA
 
@@ -155,6 +156,19 @@ From the CI run of 2026-12-26 on commit 9f1f742 (make test on a clean clone with
 
 ### Notes on the results
 
+Since the CI run of the tables, the OTA is drawn as its own mirror image, the noise estimate counts
+the OTA's flicker noise, and the configuration holds three new rows of the project's own on the
+output CM after an input CM step (cm_offset, cm_offset_gain) and on the samples after an overload
+(overload), with the symmetry row on the drawn OTA. The CI run of 2026-12-26 on commit 116f70b, with
+these changes and with stage 1's M1c and M2c 0.6 um long, ended in an error: the loop bench found
+no operating point at ss_cold at any gain. M1c and M2c are back at 0.5 um, which the loop bench
+runs at all five corners and four gains (`signoff sim` on commit 167dba0, lowest
+CM margin 64.0 deg at ss_cold, gain 1). In the run on 116f70b every other row was met except
+cm_offset, which is pending: noise 88.1 uV at ss_cold, the output CM 16.2 mV from vcm at most in
+steady state and 15.9 mV from the fourth p2 after reset, the samples after an overload 0.022 mV
+from a steady run, the OTA's mirrored nets 0.089 fF apart, and the output CM 39.9 mV from vcm in the
+first p2 after an input CM step at ff. No CI run of commit 167dba0 or later is recorded here.
+
 In `signoff/pga.toml` the OTA and the bias are extracted from their layouts (capacitance only) and the
 sampler, the CMFB and the logic run from their schematics, so signoff's own table calls such a row
 "met on the schematic". The extracted netlists that the PGA's benches simulate are Magic's, written
@@ -181,10 +195,14 @@ three times its sense capacitors, so that each p2 removes most of the CM error t
 the design failures, under the output CM after reset). The lowest CM loop margin is 65.8 deg
 (ss_cold, gain 1).
 
-Noise reads 86.5 uV at ss_cold against its 100 uV limit, within the 90 uV that the design aims at so
-that extraction of the rest of the PGA can still add summing-node capacitance. The estimate
-integrates from 100 kHz, because current noise into the summing nodes only builds up from reset to
-the end of p2 (see the design failures). At the crossing corners every block works, and stage 1's
+Noise reads 86.5 uV at ss_cold in the tables' run against its 100 uV limit, within the 90 uV that the
+design aims at so that extraction of the rest of the PGA can still add summing-node capacitance.
+The estimate now counts the OTA's channel noise, flicker included, from 500 Hz, because the stage
+has no correlated double sampling and the sample keeps that noise down to the lowest bin of a
+4096-sample record. Current noise into the summing nodes counts from 200 kHz, because it only
+builds up from reset to the end of p2. `tools/noise_split.tcl` sorts every source of ngspice's
+noise summary into the two classes and stops on a source that it does not know. With that split
+the noise reads 88.1 uV at ss_cold in the run on 116f70b (see the design failures). At the crossing corners every block works, and stage 1's
 tail keeps 77.8 mV of saturation margin or more; four figures miss their rows there, the output CM at
 ss, 1.08 V, 85 C with low passives among them (see the crossings record in `doc/`). Seven of the
 fifty mismatch runs of `gainerr` found their operating point only through ngspice's transient

@@ -75,7 +75,9 @@ The table lists every row of the specification at the five corners: tt (1.2 V, 2
 85 C, high passives), ss_cold (1.08 V, -40 C, low passives), ff (1.32 V, -40 C, low passives) and
 ff_hot (1.08 V, 85 C, high passives). The gain error under mismatch uses ten samples at each corner.
 Noise is an estimate from .noise in the amplify phase plus the sampled kT/C, because ngspice has no
-periodic noise analysis. The Status column names where each figure comes from: the whole PGA with
+periodic noise analysis. The amplifier's channel noise, flicker included, is integrated from 500 Hz,
+and the current noise into the summing nodes from 200 kHz, each read from ngspice's summary by device
+and source; the tables' run still integrated everything from 100 kHz. The Status column names where each figure comes from: the whole PGA with
 the OTA and bias extracted from their layouts (Magic's extraction, each device's fingers joined into
 one instance, as the README's Results section says), the model with parameters drawn from that circuit,
 the logic in Icarus or routed by the OpenROAD flow, or the schematic for device operating points.
@@ -185,8 +187,8 @@ From the CI run of 2026-12-26 on commit 9f1f742 (make test on a clean clone with
 
 The curves come from `python3 tools/plots.py`, which runs the benches with the OTA and bias extracted
 and writes the pictures into `doc/`. The pictures here were drawn by that script on 2026-12-26 from
-the circuit of commit d939d99, whose netlists and extraction are those of the CI run named in the
-tables above.
+the circuit of commit d939d99, whose stage-1 M1c and M2c were 0.6 um long (since taken back to 0.5 um);
+the rest of its netlists and layouts are those of the current design.
 
 ![Gain-8 settling at the five corners](plot_settle.png)
 
@@ -229,8 +231,10 @@ outside the phase timing of the operating conditions.
 Every port is labelled on metal in each cell's top level. Both cells have zero DRC errors in the kit's
 deck, match their schematics in LVS, and keep every NMOS within 20 um of a substrate tie (9.1 um at
 most in the OTA and 13.6 um in the bias). The OTA's mirrored nets differ by at most 0.089 fF in
-wiring capacitance, couplings to the other half included (its symmetry row, at most 1 fF). The areas
-and these figures are from the CI run named in the tables above.
+wiring capacitance, couplings to the other half included (its symmetry row, at most 1 fF). These
+figures are from the CI run of 2026-12-26 on commit 116f70b, which drew the OTA as it is now except
+for M1c and M2c's length (see the README's notes on the results); the OTA's area is the same in
+`signoff run signoff/ota.toml` with M1c and M2c at 0.5 um.
 
 ![OTA layout](ota_layout.png) ![Bias layout](bias_layout.png)
 
@@ -269,7 +273,11 @@ The figures below come from the CI run named in the tables above unless an item 
   design aims at, and the gain-1 margin spreads 6.85 deg over the corners against an aim of 3 deg.
   Every margin holds above 82 deg.
 - After an overdrive of one p2 at gain 8, stage 1's CM trim takes about 1 us to return (design
-  review, F1). What that does to the samples that follow has not been measured yet; the
-  common-mode recovery work takes it up.
-- Noise at gain 8 reads up to 86.5 uV (ss_cold, 85 C) against the 100 uV limit. About 70 uV of it is
-  the sampled kT/C term, so only larger sampling capacitors would lower it much.
+  review, F1). After two periods with the inputs at opposite rails, every sample from the second
+  period on is within 0.022 mV of a steady run at every corner (CI run on 116f70b).
+- Noise at gain 8 reads up to 88.1 uV (ss_cold, 85 C) against the 100 uV limit with the OTA's flicker
+  noise counted (CI run on 116f70b). About 70 uV of it is the sampled kT/C term and 22.8 uV is
+  flicker noise, nine tenths of it from the input pair, so only larger sampling capacitors would
+  lower it much.
+- With both inputs 150 mV from vcm the output CM misses vcm by up to 39.9 mV in the first p2 at ff
+  (CI run on 116f70b), against the project's 20 mV, and takes a few periods to return.
