@@ -5,6 +5,15 @@ Every transient bench simulates the whole PGA on transistors, with the OTA and t
 and the logic on the kit's cells, one ngspice thread a run. signoff runs the simulations side by
 side on all the machine's cores.
 
+In the CI run of 2026-12-26 on commit 116f70b, on eight cores with the machine to itself, the PGA's
+spec check alone took 2,579 s of wall time for 19,752 s of simulation, against 12,023 s on 9f7d9e1,
+before the run stopped on the loop bench's error (see the README's notes on the results). The new
+benches cm_offset (874 s) and overload (1,243 s) account for 2,117 s of it. Every other bench also
+ran longer (thd 3,989 s against 2,773 s, gainerr 3,872 against 2,710, func 2,493 against 1,906, loop
+3,302 against 2,001 with its four failed runs at ss_cold), with the OTA drawn as its own mirror
+image and the noise bench's second .noise. No run here separates how much of that the redrawn OTA
+costs.
+
 The CI run of 2026-12-26 on commit 9f1f742 took 2,715 s, but it shared the eight cores with up to
 six other simulations for its last 15 minutes (the PGA's spec check and its planted faults), so its
 times are not comparable with the runs below, and it is not taken as a figure for the aim.
