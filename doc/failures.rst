@@ -784,3 +784,10 @@ M11 out of room at the ss, 1.08 V, 85 C crossing with bcs passives (F4, continue
    up M18 and M16's shared finger, on which the tracking of R16 by W/L ratios rests (design review,
    E1). M18 keeps five 0.8u/2u fingers, and M11's room at that crossing stays in
    ``signoff/pending`` (crossing_m11) with this search as its attempts.
+
+Planted nulling-gate fault out of step with the mirrored OTA layout
+   In the CI run on commit 116f70b the planted fault nulling_gate could not be applied: its patch
+   still held the channel table of the OTA layout script before the cell was drawn as its own
+   mirror image, and one hunk failed. The patch now edits the new script's rows and gate channels,
+   and in a copy with it applied ``loop`` at tt, gain 1 reads 10.8 deg against 60 deg (commit
+   58d685b's patch on the tree before it).
