@@ -167,7 +167,12 @@ CM margin 64.0 deg at ss_cold, gain 1). In the run on 116f70b every other row wa
 cm_offset, which is pending: noise 88.1 uV at ss_cold, the output CM 16.2 mV from vcm at most in
 steady state and 15.9 mV from the fourth p2 after reset, the samples after an overload 0.022 mV
 from a steady run, the OTA's mirrored nets 0.089 fF apart, and the output CM 39.9 mV from vcm in the
-first p2 after an input CM step at ff. No CI run of commit 167dba0 or later is recorded here.
+first p2 after an input CM step at ff. The planted fault nulling_gate could not be applied in that
+run, because its patch predated the mirrored layout script; the patch now follows the script, and
+with it applied the gain-1 margin at tt reads 10.8 deg. No whole CI run of commit 167dba0 or later
+is recorded here. On the tree of commit 58d685b, `signoff sim` ran func, cmstart, settle and noise
+at every corner, gain and start, and every row was met (gain error 0.45% at most, output CM 16.4 mV
+from vcm in steady state and 15.8 mV after reset, settling 121.9 ns, noise 88.2 uV).
 
 In `signoff/pga.toml` the OTA and the bias are extracted from their layouts (capacitance only) and the
 sampler, the CMFB and the logic run from their schematics, so signoff's own table calls such a row
