@@ -6,6 +6,10 @@ vhfb nhfb 0 {vdd/2}
 vhldp nhldp 0 {vdd/2}
 vhldn nhldn 0 {vdd/2}
 vhtrim nhtrim 0 {vdd/2}
+vhja nhja 0 {vdd/2}
+vhjb nhjb 0 {vdd/2}
+vhjc nhjc 0 {vdd/2}
+vhjd nhjd 0 {vdd/2}
 
 * Bench-side DC paths for the nodes that only capacitors hold: the summing nodes and vcmfb in p2,
 * vcmfb and the next-stage capacitors in p1. Each is an ideal inductor in series with a resistor.
@@ -30,6 +34,17 @@ rhldn nhln nhldn 1t noisy=0
 * solution cannot reproduce, so the held analyses tie it to the transient's level as well.
 lhtrim xota.trim nhtr 1n
 rhtrim nhtr nhtrim 1t noisy=0
+
+* In p2 the join nets and the bottom plates on them hold the input CM on capacitors alone, and in
+* p1 the join nets float, so the held analyses tie each to its level at the end of the transient's p2.
+lhja ja nhjat 1n
+rhja nhjat nhja 1t noisy=0
+lhjb jb nhjbt 1n
+rhjb nhjbt nhjb 1t noisy=0
+lhjc jc nhjct 1n
+rhjc nhjct nhjc 1t noisy=0
+lhjd jd nhjdt 1n
+rhjd nhjdt nhjd 1t noisy=0
 
 * Register state of a run at this gain: gain code loaded and reset released. A DC solution leaves a
 * latch in either state and ignores .nodeset here, so each register's holding node (net5 of the kit's

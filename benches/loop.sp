@@ -60,7 +60,7 @@ ilcmp 0 s1p dc 0 ac 0
 
 * Run six periods from reset with every tie let go, and read the levels at the end of the last p2
 * (just before p2e falls) and of the p1 that follows
-save v(sump) v(sumn) v(vcmfb) v(outp) v(outn) v(xfix.ldp) v(xfix.ldn) v(vdd) v(nlocal) v(xota.trim)
+save v(sump) v(sumn) v(vcmfb) v(outp) v(outn) v(xfix.ldp) v(xfix.ldn) v(ja) v(jb) v(jc) v(jd) v(vdd) v(nlocal) v(xota.trim)
 tran 0.2n 3.24u 0 1n
 let vdd_level = v(vdd)[0]
 let local_loop = v(nlocal)[0]
@@ -75,6 +75,10 @@ meas tran ocm_p1 find ocm at=3.233u
 meas tran ldp_p1 find v(xfix.ldp) at=3.233u
 meas tran ldn_p1 find v(xfix.ldn) at=3.233u
 meas tran trim_p2 find v(xota.trim) at=2.984u
+meas tran ja_p2 find v(ja) at=2.984u
+meas tran jb_p2 find v(jb) at=2.984u
+meas tran jc_p2 find v(jc) at=2.984u
+meas tran jd_p2 find v(jd) at=2.984u
 meas tran trim_p1 find v(xota.trim) at=3.233u
 let drift = abs(fb_p2 - fb_p2_before) * 1000
 set vdd_value = "$&vdd_level"
@@ -99,16 +103,28 @@ alter vhfb dc = $fb_p2_value
 alter vhldp dc = $&ldp_p1
 alter vhldn dc = $&ldn_p1
 alter vhtrim dc = $trim_p2_value
+alter vhja dc = $&ja_p2
+alter vhjb dc = $&jb_p2
+alter vhjc dc = $&jc_p2
+alter vhjd dc = $&jd_p2
 alter lhp 1g
 alter lhn 1g
 alter lhfb 1g
 alter lhldp 1g
 alter lhldn 1g
 alter lhtrim 1g
+alter lhja 1g
+alter lhjb 1g
+alter lhjc 1g
+alter lhjd 1g
 alter rhp 1
 alter rhn 1
 alter rhfb 1
 alter rhtrim 1
+alter rhja 1
+alter rhjb 1
+alter rhjc 1
+alter rhjd 1
 alter rset_run 1k
 alter rset_code1 1k
 alter rset_code0 1k

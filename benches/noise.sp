@@ -53,7 +53,7 @@ itp 0 sump dc 0 ac 0
 .control
 * gain from a positive and a negative sample (periods 4 and 5), started in p1 with reset asserted
 * and every tie let go; the held levels come from the end of period 6's p2 and the p1 after it
-save v(vdd) v(outp) v(outn) v(inp) v(inn) v(ntemp) v(sump) v(sumn) v(vcmfb) v(xfix.ldp) v(xfix.ldn)
+save v(vdd) v(outp) v(outn) v(inp) v(inn) v(ntemp) v(sump) v(sumn) v(vcmfb) v(xfix.ldp) v(xfix.ldn) v(ja) v(jb) v(jc) v(jd)
 + v(xota.trim)
 tran 0.2n 3.74u 0 1n
 let vod = v(outp) - v(outn)
@@ -78,6 +78,10 @@ meas tran fb_p1 find v(vcmfb) at=3.733u
 meas tran ldp_p1 find v(xfix.ldp) at=3.733u
 meas tran ldn_p1 find v(xfix.ldn) at=3.733u
 meas tran trim_p2 find v(xota.trim) at=3.484u
+meas tran ja_p2 find v(ja) at=3.484u
+meas tran jb_p2 find v(jb) at=3.484u
+meas tran jc_p2 find v(jc) at=3.484u
+meas tran jd_p2 find v(jd) at=3.484u
 set sum_p2_value = "$&sum_p2"
 set fb_p2_value = "$&fb_p2"
 set ocm_p2_value = "$&ocm_p2"
@@ -99,16 +103,28 @@ alter vhfb dc = $fb_p2_value
 alter vhldp dc = $ldp_p1_value
 alter vhldn dc = $ldn_p1_value
 alter vhtrim dc = $trim_p2_value
+alter vhja dc = $&ja_p2
+alter vhjb dc = $&jb_p2
+alter vhjc dc = $&jc_p2
+alter vhjd dc = $&jd_p2
 alter lhp 1g
 alter lhn 1g
 alter lhfb 1g
 alter lhldp 1g
 alter lhldn 1g
 alter lhtrim 1g
+alter lhja 1g
+alter lhjb 1g
+alter lhjc 1g
+alter lhjd 1g
 alter rhp 1
 alter rhn 1
 alter rhfb 1
 alter rhtrim 1
+alter rhja 1
+alter rhjb 1
+alter rhjc 1
+alter rhjd 1
 alter rset_run 1k
 alter rset_code1 1k
 alter rset_code0 1k

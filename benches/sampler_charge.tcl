@@ -161,7 +161,8 @@ foreach name {rs sa sb sc sd va vb vc vd eb ec ed fv fo} {
 lappend deck ""
 
 # Add the sampler and the simulator settings
-lappend deck {xdut vdd 0 in vcm vcmi sum out rs sa sb sc sd va vb vc vd eb ec ed fv fo sampler
+lappend deck {* one array alone, so its join nets stand on vcm
+xdut vdd 0 in vcm vcmi sum out vcm vcm vcm vcm rs sa sb sc sd va vb vc vd eb ec ed fv fo sampler
 
 * Integrate by the trapezoidal rule, so the integral of the meter current stays equal to the
 * charge moved. Gear read the gain-8 ratio 0.7% high here.

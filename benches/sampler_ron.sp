@@ -7,17 +7,17 @@ vvcmi vcmi 0 0.3
 vsweep sweep 0 dc {vdd/2} ac 1
 
 * one sampler per switch path, controls tied to vdd or vss
-* ports: vdd vss in vcm vcmi sum out rs sa sb sc sd va vb vc vd eb ec ed fv fo
-xina vdd 0 sweep mid vcmi sum1 mid 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 sampler
-xinb vdd 0 sweep mid vcmi sum2 mid 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 sampler
-xinc vdd 0 sweep mid vcmi sum3 mid 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 sampler
-xind vdd 0 sweep mid vcmi sum4 mid 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 sampler
-xvca vdd 0 mid sweep vcmi sum5 mid 0 0 0 0 0 vdd 0 0 0 0 0 0 0 0 sampler
-xvcb vdd 0 mid sweep vcmi sum6 mid 0 0 0 0 0 0 vdd 0 0 vdd 0 0 0 0 sampler
-xvcc vdd 0 mid sweep vcmi sum7 mid 0 0 0 0 0 0 0 vdd 0 0 vdd 0 0 0 sampler
-xvcd vdd 0 mid sweep vcmi sum8 mid 0 0 0 0 0 0 0 0 vdd 0 0 vdd 0 0 sampler
-xfv vdd 0 mid sweep vcmi sum9 mid 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 sampler
-xfo vdd 0 mid mid vcmi sum10 sweep 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd sampler
+* ports: vdd vss in vcm vcmi sum out ja jb jc jd rs sa sb sc sd va vb vc vd eb ec ed fv fo
+xina vdd 0 sweep mid vcmi sum1 mid mid mid mid mid 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 sampler
+xinb vdd 0 sweep mid vcmi sum2 mid mid mid mid mid 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 sampler
+xinc vdd 0 sweep mid vcmi sum3 mid mid mid mid mid 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 sampler
+xind vdd 0 sweep mid vcmi sum4 mid mid mid mid mid 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 sampler
+xvca vdd 0 mid mid vcmi sum5 mid sweep mid mid mid 0 0 0 0 0 vdd 0 0 0 0 0 0 0 0 sampler
+xvcb vdd 0 mid mid vcmi sum6 mid mid sweep mid mid 0 0 0 0 0 0 vdd 0 0 vdd 0 0 0 0 sampler
+xvcc vdd 0 mid mid vcmi sum7 mid mid mid sweep mid 0 0 0 0 0 0 0 vdd 0 0 vdd 0 0 0 sampler
+xvcd vdd 0 mid mid vcmi sum8 mid mid mid mid sweep 0 0 0 0 0 0 0 0 vdd 0 0 vdd 0 0 sampler
+xfv vdd 0 mid sweep vcmi sum9 mid mid mid mid mid 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 sampler
+xfo vdd 0 mid mid vcmi sum10 sweep mid mid mid mid 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd sampler
 
 * summing nodes held at vcmi, current sensed here
 vsum1 sum1 vcmi 0

@@ -378,8 +378,8 @@ in p2 for enabled groups) and ran it with the OTA and bias drawn. The change is 
      - Cancel the input gates' channel charge (N and P charge balanced, or half-size dummy gates on
        the complements), or widen the OTA's input CM range, and repeat the motivating run with real
        switches at every corner and both offsets, printing the summing-node CM step and the tail's
-       room to vdd.
-     - ``cm_offset``; listed in ``signoff/pending``
+       room to vdd. Built as two join TGs per pair of units (J1 to J6 below).
+     - ``cm_offset``
    * - H3
      - With the input at vcm at ff, gain 8, the summing-node CM sits 22 mV above vcmi in p2 with the
        change, and the settled output CM error grows from 12.4 to 14.2 mV.
@@ -393,5 +393,84 @@ the 2 ns budget, pm_cm at ss, gain 8 (92.6 deg in p2), overload at tt, THD at ff
 (-79.3 dBc), gain 1 with the offset, the first period after reset, and the new controls'
 non-overlap (15 ns). Not checked: the offset below vcm at tt, ss and ff_hot, the loop at other gains
 and corners, the joining gates' noise, mismatch, power, start-up, the model, the crossings, a reset
-in mid-period and a drawn join cell.
+in mid-period and a drawn join cell. The variant that was built instead is reviewed below.
 
+
+Review of the joined bottom plates through the join TGs
+-------------------------------------------------------
+
+The built cure for E2 joins each group's bottom plates of the two arrays in p2 through the group's
+own vcm TGs, now join TGs, whose far ends leave vcm for the join nets ja to jd. Two join TGs per
+pair of units close at p2 and take back channel charge of the opposite slope to the input TGs'
+(18 um2 of gate against 31 um2), which the small single join gate of H1 to H3 did not, and a park
+TG on each of jb to jd holds a disabled group's plates at vcm. Before it was built, its one-page
+description was reviewed by a reviewer with no part in it, who had the specification, the plan, a
+copy of the project with the change edited into its netlists and the same project without it, and
+ran benches in both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - The review copy's open-loop netlist still had the old sampler ports, so ``loop`` stopped at
+       ss, gain 8 and no ``loop``, ``noise`` or ``model`` row was measured; its sampler was edited
+       in the netlist, which ``make`` would have rebuilt from the old sheet.
+     - serious
+     - The change is made in ``xschem/sampler.tcl``, and ``make`` rebuilds the open-loop netlist.
+       ``loop``, ``noise`` and ``model`` ran on the change.
+     - CI (every row of ``signoff/pga.toml``)
+   * - J2
+     - In the held p2 analyses the plates and jg have no DC path, and leakage set them (0.933 V at
+       ss, gain 8, against 0.51 V in the transient). Tying ja at ss_cold, gain 1 moved the gain-1
+       margin from 89.87 to 89.40 deg.
+     - minor
+     - The held analyses of ``loop``, ``noise`` and ``model`` tie ja to jd to their levels at the
+       end of the transient's p2, as they tie the summing nodes. held_err_mv does not read them,
+       because the tie sets them.
+     - ``loop`` (loop_held, pm_dm, pm_cm), ``noise``, ``model``
+   * - J3
+     - With the input at vcm the summing-node CM in p2 sits 19 to 24 mV lower than before at ss,
+       and the settled output CM error grows by about 1.4 mV there (``func``, gain 8, 15.27 against
+       13.91 mV; ``cmstart``, start 0, 17.38 against 15.94 mV).
+     - minor
+     - Not fixed. The join TGs' channel charge at vcm is not balanced. The settled error is the
+       vbc replica's (design failures, output CM against the vbc replica), whose cure is an
+       amplifier that servoes vbc.
+     - ``func`` (vocm_err), ``cmstart``; crossing_vocm in ``signoff/pending``
+   * - J4
+     - At ss with 62.5 mV of input at every gain (a deck of the review's own), the output CM is
+       20.4 to 21.1 mV from vcm at gain 1 and 20.2 mV at gain 2, against 19.7 to 20.4 and 19.1 to
+       19.3 mV before the change. ``func`` reads vocm_err at 0.5 V of output only.
+     - minor
+     - Not fixed, for the same reason as J3. Listed in ``signoff/pending`` (vocm_small_output).
+     - ``signoff/pending``
+   * - J5
+     - pm_cm at ss_cold, gain 1: the local CM loop 62.28 deg against 64.05 deg before, the CMFB
+       loop in p2 79.94 against 83.18 deg, because the plates' CM now floats and the summing-node
+       CM follows the output CM through Cf.
+     - note
+     - None needed (limit 50 deg). ``loop`` ran at every gain and corner on the change.
+     - ``loop`` (pm_cm)
+   * - J6
+     - jg floats in p1 and falls from about 0.51 to 0.32 to 0.36 V at ss with the join TGs'
+       turn-off charge on its 10 fF, and sits at 0.98 V before the first p2 after reset. It shares
+       that level with the plates at each p2, so it carries a CM-only memory. The first p2 after
+       reset reads the output CM 32.97 mV below vcm against 32.47 mV before.
+     - note
+     - None. Parking jg on vcm in p1 as well would need new controls from pga_ctrl.
+     - ``cmstart``
+
+Found sound in the review copy: gain changes at the falling edge of p2 (a gain-step deck at ss,
+gains 8, 1, 4, 2, 8, first period after each change within 0.03% of before, and jb and jd at vcm
+in both phases while disabled), ``func`` at gain 1 and 8 at ss and gain 1 at ff (16.38 mV), settling
+at ss, gain 8 (120.8 ns), THD at ff_hot, gain 4 (-78.9 dBc), ``overload`` at ff (0.029 mV),
+``cmstart`` at ss_cold, ss and ff, and ``loop`` at ss, gain 8 with the netlist rebuilt (89.9 deg,
+pm_cm 72.05 deg, held_err 0.43 mV). Not checked in the review: ``noise``, ``model`` and ``gainerr``
+with mismatch, charge injection at the end of p2 under mismatch, a reset in mid-period, startup,
+the crossings, and the join nets' coupling to the summing nodes in a layout.

@@ -707,6 +707,29 @@ Output CM after a step of the input CM (E2)
    the input gates' channel charge still moves the summing-node CM by 81 to 146 mV, and ``cm_offset``
    at ff with the offset above vcm reads 84.4 mV (design review, H1 to H3).
 
+   The cure that was built keeps the vcm TGs, now join TGs, and takes their far ends from vcm to
+   the join nets ja to jd, which the two arrays share. In p2 each pair of units is then joined
+   through two join TGs in series, whose channel charge, taken as they close, has the opposite slope
+   against the input CM to the input TGs' (18 um2 of gate against 31 um2 per pair of units), where
+   the reviewed single join gate had 4.5 um2. On the drawn OTA and bias, in a scratch copy of
+   commit 34119d3 with the change in the netlists (``signoff sim signoff/pga.toml cm_offset``), the
+   summing-node CM moves by -21 to +40 mV after the step instead of about 125 mV, and the output CM
+   stays within 17.9 mV of vcm in the first two p2:
+
+   =========  =====================  ===================  ===================
+   Corner     Output CM before step  Step -150            Step 150
+   =========  =====================  ===================  ===================
+   tt         -3.4 mV                4.8 mV               5.4 mV
+   ss         -17.6 mV               17.9 mV              17.2 mV
+   ss_cold    -9.5 mV                11.9 mV              13.5 mV
+   ff         11.5 mV                8.9 mV               13.9 mV
+   ff_hot     -6.5 mV                7.6 mV               7.2 mV
+   =========  =====================  ===================  ===================
+
+   What is left is mostly the settled output CM error before the step, which the join TGs' own
+   charge at vcm raises by about 1.4 to 1.9 mV at ss (design review, J3). This variant was reviewed
+   before it was built (design review, J1 to J6).
+
 M11 out of room at the ss, 1.08 V, 85 C crossing with bcs passives (F4, continued)
    With M11 already a vbp unit, ``ota_op`` on the schematic at that crossing (``signoff sim
    signoff/crossings.toml ota_op --schematic``, commit cb92f0d) read 13.7 mV of VDS - VDSsat on M11

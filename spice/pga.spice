@@ -10,9 +10,9 @@ xbias vdd vss vbp vbn vbr vbc vcmi vbo bias
 * leave the OTA as drains and as the gates they feed (s1n, s1p), joined here.
 xota vdd vss sumn sump outp outn vcmfb vbp vbn vbr vbc vbo s1n s1p s1n s1p ota
 
-* input arrays with their feedback capacitors
-xsamp_p vdd vss inp vcm vcmi sump outp rs sa sb sc sd va vb vc vd eb ec ed fv fo sampler
-xsamp_n vdd vss inn vcm vcmi sumn outn rs sa sb sc sd va vb vc vd eb ec ed fv fo sampler
+* input arrays with their feedback capacitors, joined at ja to jd in p2
+xsamp_p vdd vss inp vcm vcmi sump outp ja jb jc jd rs sa sb sc sd va vb vc vd eb ec ed fv fo sampler
+xsamp_n vdd vss inn vcm vcmi sumn outn ja jb jc jd rs sa sb sc sd va vb vc vd eb ec ed fv fo sampler
 
 * output common mode
 xcmfb vdd vss outp outn vcm vbc vcmfb c1 c2 sh cmfb
@@ -29,6 +29,12 @@ cw_vcmfb vcmfb vss 5f
 cw_vcmi vcmi vss 10f
 cw_vbc vbc vss 5f
 cw_vbo vbo vss 5f
+
+* estimated wire loads of the join nets, which run from one array to the other
+cw_ja ja vss 10f
+cw_jb jb vss 10f
+cw_jc jc vss 10f
+cw_jd jd vss 10f
 
 * estimated wire loads of the switch controls, which run past both arrays
 cw_rs rs vss 10f

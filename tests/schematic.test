@@ -82,13 +82,12 @@ proc compare {cell netlist reference} {
 }
 
 # Compare each sheet with its reference
-# The OTA, bias and CMFB are held to their design netlists. The sampler is held to its netlist
-# from before the sheet was drawn with wires.
+# Every sheet is held to its design netlist.
 set references [dict create \
     ota [file join $root tests cases ota.spice] \
     bias [file join $root tests cases bias.spice] \
     cmfb [file join $root tests cases cmfb.spice] \
-    sampler [file join $root tests fixtures sampler_before.spice]]
+    sampler [file join $root tests cases sampler.spice]]
 dict for {cell reference} $references {
     test $cell-matches "xschem/$cell.sch netlists to the circuit of [file tail $reference]" -body {
         compare $cell [netlist $cell] $reference

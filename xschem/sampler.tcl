@@ -13,9 +13,10 @@ set unit_side 15.75e-6
 set groups {a 1 b 1 c 2 d 4}
 
 # Place the ports
-# The seven inout ports go on the symbol's left and the controls on its right.
+# The eleven inout ports go on the symbol's left and the controls on its right.
 set ports {
     iopin vdd iopin vss iopin in iopin vcm iopin vcmi iopin sum iopin out
+    iopin ja iopin jb iopin jc iopin jd
     ipin rs ipin sa ipin sb ipin sc ipin sd ipin va ipin vb ipin vc ipin vd
     ipin eb ipin ec ipin ed ipin fv ipin fo
 }
@@ -45,12 +46,17 @@ schematic::mim CF $x -1150 {sum plate} $unit_side $unit_side
 schematic::text -200 -1080 "15.75 um square gives 375 fF, one instance per unit for matching"
 
 # Place the bottom-plate switches
-# Each PMOS is flipped so that its drain faces its NMOS partner's across the row.
+# Each PMOS is flipped so that its drain faces its NMOS partner's across the row. The join TG takes
+# a group's bottom plate to jg, which the level above shares with the other side's array, so in p2
+# the two arrays' plates are joined through two join TGs in series and keep the input CM that p1
+# left on them. Their channel charge, taken as they close, cancels most of the input TGs' charge
+# that grows with the input CM.
 schematic::text -200 -980 "Bottom-plate switches" 0.4
 schematic::text -200 -950 "input TG per unit N 30/0.5 and P 80/0.2 keeps the Ron C spread near\
     0.13 ns at ss_cold, N at 0.5 um for its lower VT"
-schematic::text -200 -925 "vcm TG per unit N 10/0.5 and P 20/0.2, Ron C 0.5 ns at ss_cold.\
-    Fingers stay at 10 um or less, because wider ones lose PMOS drive in the model"
+schematic::text -200 -925 "join TG per unit N 10/0.5 and P 20/0.2, Ron C 0.5 ns at ss_cold, 18 um2\
+    of gate per pair of units against 31 um2 of input TG. Fingers stay at 10 um or less, because\
+    wider ones lose PMOS drive in the model"
 set y -850
 foreach {group units} $groups {
     set bottom bottom_$group
@@ -59,21 +65,35 @@ foreach {group units} $groups {
         [expr {30 * $units}]u 0.5u -fingers [expr {4 * $units}]
     schematic::pmos MPS$name -60 $y [list $bottom s${group}_n in vdd] \
         [expr {80 * $units}]u 0.2u -fingers [expr {8 * $units}] -flip 1
-    schematic::nmos MNV$name 120 $y [list $bottom v${group}_buf vcm vss] \
+    schematic::nmos MNV$name 120 $y [list $bottom v${group}_buf j$group vss] \
         [expr {10 * $units}]u 0.5u -fingers [expr {2 * $units}]
-    schematic::pmos MPV$name 260 $y [list $bottom v${group}_n vcm vdd] \
+    schematic::pmos MPV$name 260 $y [list $bottom v${group}_n j$group vdd] \
         [expr {20 * $units}]u 0.2u -fingers [expr {2 * $units}] -flip 1
     schematic::wire MNS$name.d MPS$name.d MNV$name.d MPV$name.d
     schematic::wire MNS$name.s MPS$name.s
     schematic::wire MNV$name.s MPV$name.s
-    schematic::text 400 [expr {$y - 10}] \
+    schematic::text 720 [expr {$y - 10}] \
         "group $name: $units unit[expr {$units > 1 ? "s" : ""}]"
     incr y 120
 }
 
+# Place the join-node park switches
+# A disabled group's join TGs stay closed, and its park TG holds jg at vcm, so neither array's
+# plates of that group float. Group A is never disabled and has none.
+set y -730
+foreach group {b c d} {
+    set name [string toupper $group]
+    schematic::nmos MNK$name 400 $y [list j$group e${group}_n vcm vss] 1u 0.2u
+    schematic::pmos MPK$name 540 $y [list j$group e$group vcm vdd] 2u 0.2u -flip 1
+    schematic::wire MNK$name.d MPK$name.d
+    schematic::wire MNK$name.s MPK$name.s
+    incr y 120
+}
+schematic::text 400 -790 "park TGs, static and small"
+
 # Place the feedback plate switches
 schematic::text -200 -380 "Feedback plate switches" 0.4
-schematic::text -200 -350 "fv sized as a vcm TG, fo at twice that because out swings"
+schematic::text -200 -350 "fv sized as a join TG, fo at twice that because out swings"
 schematic::nmos MNFV -200 -280 {plate fv_buf vcm vss} 10u 0.5u -fingers 2
 schematic::pmos MPFV -60 -280 {plate fv_n vcm vdd} 20u 0.2u -fingers 2 -flip 1
 schematic::nmos MNFO 120 -280 {plate fo_buf out vss} 20u 0.5u -fingers 2
@@ -200,4 +220,4 @@ foreach {net value} $loads {
 
 # Write the sheet and its symbol
 schematic::write [file join $directory sampler.sch]
-schematic::write_symbol [file join $directory sampler.sym] 7
+schematic::write_symbol [file join $directory sampler.sym] 11

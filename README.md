@@ -6,7 +6,8 @@ the front-end PGA of a 12-bit converter clocked at 2 MS/s, runs from one 1.2 V s
 0.1% settling of a gain-8 step within 150 ns at every corner.
 
 The input is sampled on the bottom plates of a cap_cmim array during p1 and moved onto a fixed
-feedback capacitor during p2, so the output in p2 is G times the sampled input. The amplifier is a
+feedback capacitor during p2, when the two sides' bottom plates are joined, so the output in p2 is G
+times the sampled input and an input CM offset stays off the summing nodes. The amplifier is a
 PMOS-input two-stage Miller OTA whose nulling resistors are triode sg13_lv devices. Their gate bias
 comes from a stack in the same constant-gm beta-multiplier that sets every transconductance, and a
 slow trim in stage 1's common-mode loop holds stage 1's output at vbo, the gate voltage of that
@@ -330,6 +331,6 @@ OpenROAD, KLayout and the flow scripts for these two benches.
 | model | the real-number SystemVerilog model of the PGA and its Icarus testbench (`tools/model_bench.tcl` draws its parameters) |
 | benches | ngspice testbenches, one for each row, and block benches |
 | tools | the THD spectrum, the open-loop netlist for the loop and noise benches, the noise split by source class, the mirrored wiring capacitance of the drawn OTA, the LU.b measurement, the model's bench, the bench timer, the datasheet's plots and results tables |
-| tests | unit tests (`tclsh tests/all.tcl`), their cases (among them the hand-written netlists that the OTA and bias sheets must netlist to), the netlists that the redrawn CMFB and sampler sheets are proved equal to (fixtures), and the planted faults |
+| tests | unit tests (`tclsh tests/all.tcl`), their cases (among them the netlists that the OTA, bias, CMFB and sampler sheets must netlist to), and the planted faults |
 | signoff | the sign-off configurations, the locked limits, the crossing corners and the pending list |
 | doc | datasheet, model guide, design review, design failures, crossings, THD sweep, CI time, plots and layout pictures |

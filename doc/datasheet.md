@@ -54,9 +54,12 @@ simulated from their schematics and gate netlist.
 In p1 every enabled capacitor's bottom plate tracks its input through a transmission gate while the
 top plates sit at the OTA's input common mode (vcmi), and the feedback capacitor is reset. The top
 plates are released on p1e, a few nanoseconds before p1 opens the bottom plates, so the charge that
-the switches inject does not depend on the signal. In p2 the bottom plates go to vcm and the charge
-moves onto the feedback capacitor, so the output settles to G times the sampled input. The output is
-not inverted.
+the switches inject does not depend on the signal. In p2 each group's bottom plates on the two sides
+are joined through their join TGs and ja to jd, and the charge moves onto the feedback capacitor, so
+the output settles to G times the sampled input. The output is not inverted. Because the joined
+plates keep the input CM that p1 left on them, the summing nodes stay near vcmi when the input CM
+moves, and the output CM is within 20 mV of vcm from the first p2 after a 150 mV step of the input
+CM. A disabled group's plates are held at vcm through its join TGs and the park TGs on its join net.
 
 A new gain code is registered on the falling edge of p2 and takes effect from the next p1, so it
 never lands inside a sample. While rst_n is low the code is cleared to gain 1, the input switches are
