@@ -5,6 +5,13 @@ Every transient bench simulates the whole PGA on transistors, with the OTA and t
 and the logic on the kit's cells, one ngspice thread a run. signoff runs the simulations side by
 side on all the machine's cores.
 
+The CI run of 2026-12-26 on commit 5d05291, with the bottom plates joined, took 2,943 s on eight
+cores. Simulations of a verification run shared the cores for about its first minute, and none
+after. The PGA's spec check took 2,384 s of wall time for 18,249 s of simulation and its planted
+faults 376 s. By bench: thd 3,585 s, gainerr 3,857, loop 2,538, func 2,475, model 1,239, overload
+1,175, cm_offset 815, noise 776, cmstart 746, ctrl_gates 361, settle 284, sampler_ron 203, startup
+120. No bench was shortened.
+
 In the CI run of 2026-12-26 on commit 116f70b, on eight cores with the machine to itself, the PGA's
 spec check alone took 2,579 s of wall time for 19,752 s of simulation, against 12,023 s on 9f7d9e1,
 before the run stopped on the loop bench's error (see the README's notes on the results). The new

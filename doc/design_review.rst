@@ -203,13 +203,12 @@ the make target and the kit's measured rules.
        first p2 and 61 mV in the second, because each refresh of the CMFB moved vcmfb little
        against M6b's gates, and every bench centred its inputs on vcm.
      - serious
-     - Not fixed yet. The refresh capacitors are three times the sense capacitors (Design failures,
-       output CM after reset with o1 held at vbo), and ``cm_offset`` reads 39.3 mV at ff, 32.6 mV
-       at ss_cold and 26.9 mV at ss in the first p2 (bench of commit d9b9396 on the design of
-       9f1f742). The input capacitors move the summing-node CM by about 125 mV in p2, and three
-       attempts with a faster trim and larger CMFB capacitors left 25.9 mV at ff. Joining the two
-       arrays' bottom plates in p2 is proposed and goes to its own review before it is built.
-     - ``cm_offset`` (cm_offset, cm_offset_gain), listed in ``signoff/pending``
+     - The two arrays' bottom plates are joined in p2 through their join TGs (J1 to J6 below), so
+       the summing-node CM moves by -21 to +40 mV after a 150 mV step instead of about 125 mV.
+       ``cm_offset`` reads at most 18.0 mV (ss, step -150) in the CI run on commit 5d05291, where
+       it read 39.3 mV at ff before. Three earlier attempts with a faster trim and larger CMFB
+       capacitors left 25.9 mV at ff (design failures, output CM after a step of the input CM).
+     - ``cm_offset`` (cm_offset, cm_offset_gain)
    * - E3
      - At ff_hot, gain 8, after two periods with the inputs at opposite rails, the second period's
        sample read 1.5 mV from a steady run, against the settling row's 1 mV band.

@@ -728,7 +728,9 @@ Output CM after a step of the input CM (E2)
 
    What is left is mostly the settled output CM error before the step, which the join TGs' own
    charge at vcm raises by about 1.4 to 1.9 mV at ss (design review, J3). This variant was reviewed
-   before it was built (design review, J1 to J6).
+   before it was built (design review, J1 to J6). In the CI run on commit 5d05291, with the change
+   built from the sheet, ``cm_offset`` read 18.0 mV at most (ss, step -150) and the row left
+   ``signoff/pending``.
 
 M11 out of room at the ss, 1.08 V, 85 C crossing with bcs passives (F4, continued)
    With M11 already a vbp unit, ``ota_op`` on the schematic at that crossing (``signoff sim

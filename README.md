@@ -39,89 +39,93 @@ registers the gain code and gates the phases onto the switches.
 The tables are `spec/table.md` of each configuration in one CI run, at the five corners of the
 locked limits (tt, ss, ss_cold, ff, ff_hot), gain error at gain 8 with ten mismatch samples at each.
 `tools/results.py` copies them here and into the datasheet in `doc/`, and each table
-names the run it comes from. The Status column says where each figure comes from. The design has
-changed since that run (see the first of the notes below).
+names the run it comes from. The Status column says where each figure comes from. The design is the
+one of that run.
 
 ### Whole PGA
 
 <!-- results pga -->
-From the CI run of 2026-12-26 on commit 9f1f742 (make test on a clean clone with an empty HOME, signoff 1.6c, 2,715 s).
+From the CI run of 2026-12-26 on commit 5d05291 (make test on a clean clone with an empty HOME, signoff 1.6c, 2,943 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain error (slope of a positive and a negative input) of the whole PGA at 2 MS/s, each gain, typical corner | at most 1 | 0.35729 | % | tt gain=8 | 0.15393 | 0.35729 | met, OTA and bias extracted |
-| Gain error (slope of a positive and a negative input) of the whole PGA at 2 MS/s, each gain | at most 1 | 0.48205 | % | ff_hot gain=8 | 0.12794 | 0.48205 | met, OTA and bias extracted |
-| Supply power of the whole PGA at 2 MS/s | at most 2.4 | 1.8194 | mW | tt gain=8 | 1.8194 | 1.8194 | met, OTA and bias extracted |
-| Settling of a 1 V differential step to within 1 mV, gain 8 | at most 150 | 121.37 | ns | ss | 87.043 | 121.37 | met, OTA and bias extracted |
-| Differential phase margin, gain 1, tt | at least 60 | 85.107 | deg | tt gain=1 | 85.107 | 85.107 | met, OTA and bias extracted |
-| Differential phase margin, gain 1, ss | at least 60 | 89.185 | deg | ss gain=1 | 89.185 | 89.185 | met, OTA and bias extracted |
-| Differential phase margin, gain 1, ss_cold | at least 60 | 88.819 | deg | ss_cold gain=1 | 88.819 | 88.819 | met, OTA and bias extracted |
-| Differential phase margin, gain 1, ff | at least 60 | 82.335 | deg | ff gain=1 | 82.335 | 82.335 | met, OTA and bias extracted |
-| Differential phase margin, gain 1, ff_hot | at least 60 | 86.182 | deg | ff_hot gain=1 | 86.182 | 86.182 | met, OTA and bias extracted |
-| Differential phase margin, gain 2, tt | at least 60 | 86.504 | deg | tt gain=2 | 86.504 | 86.504 | met, OTA and bias extracted |
-| Differential phase margin, gain 2, ss | at least 60 | 89.771 | deg | ss gain=2 | 89.771 | 89.771 | met, OTA and bias extracted |
-| Differential phase margin, gain 2, ss_cold | at least 60 | 89.729 | deg | ss_cold gain=2 | 89.729 | 89.729 | met, OTA and bias extracted |
-| Differential phase margin, gain 2, ff | at least 60 | 84.097 | deg | ff gain=2 | 84.097 | 84.097 | met, OTA and bias extracted |
-| Differential phase margin, gain 2, ff_hot | at least 60 | 87.556 | deg | ff_hot gain=2 | 87.556 | 87.556 | met, OTA and bias extracted |
-| Differential phase margin, gain 4, tt | at least 60 | 87.812 | deg | tt gain=4 | 87.812 | 87.812 | met, OTA and bias extracted |
-| Differential phase margin, gain 4, ss | at least 60 | 90.098 | deg | ss gain=4 | 90.098 | 90.098 | met, OTA and bias extracted |
-| Differential phase margin, gain 4, ss_cold | at least 60 | 90.262 | deg | ss_cold gain=4 | 90.262 | 90.262 | met, OTA and bias extracted |
-| Differential phase margin, gain 4, ff | at least 60 | 85.979 | deg | ff gain=4 | 85.979 | 85.979 | met, OTA and bias extracted |
-| Differential phase margin, gain 4, ff_hot | at least 60 | 88.691 | deg | ff_hot gain=4 | 88.691 | 88.691 | met, OTA and bias extracted |
-| Differential phase margin, gain 8, tt | at least 60 | 88.829 | deg | tt gain=8 | 88.829 | 88.829 | met, OTA and bias extracted |
-| Differential phase margin, gain 8, ss | at least 60 | 90.255 | deg | ss gain=8 | 90.255 | 90.255 | met, OTA and bias extracted |
-| Differential phase margin, gain 8, ss_cold | at least 60 | 90.322 | deg | ss_cold gain=8 | 90.322 | 90.322 | met, OTA and bias extracted |
-| Differential phase margin, gain 8, ff | at least 60 | 87.598 | deg | ff gain=8 | 87.598 | 87.598 | met, OTA and bias extracted |
-| Differential phase margin, gain 8, ff_hot | at least 60 | 89.469 | deg | ff_hot gain=8 | 89.469 | 89.469 | met, OTA and bias extracted |
-| Lowest common-mode loop phase margin (CMFB in both phases, any local CM loop) | at least 50 | 65.759 | deg | ss_cold gain=1 | 65.759 | 76.226 | met, OTA and bias extracted |
-| THD at gain 4, 1.2 Vpp differential output, 64-sample transistor record | at most -60 | -79.602 | dBc | ff_hot | -85.427 | -79.602 | met, OTA and bias extracted |
-| Magnitude of the gain error (slope) at gain 8 under mismatch | at most 1 | 0.57731 | % | ff_hot sample 10 | 0.2386 | 0.57731 | met, OTA and bias extracted |
-| Input-referred noise at gain 8 and 85 C, estimated from .noise plus kT/C | at most 100 | 86.463 | uV | ss_cold temp=85 | 76.648 | 86.463 | met, OTA and bias extracted |
+| Gain error (slope of a positive and a negative input) of the whole PGA at 2 MS/s, each gain, typical corner | at most 1 | 0.31762 | % | tt gain=8 | 0.1207 | 0.31762 | met, OTA and bias extracted |
+| Gain error (slope of a positive and a negative input) of the whole PGA at 2 MS/s, each gain | at most 1 | 0.44901 | % | ff_hot gain=8 | 0.0944 | 0.44901 | met, OTA and bias extracted |
+| Supply power of the whole PGA at 2 MS/s | at most 2.4 | 1.8225 | mW | tt gain=8 | 1.8225 | 1.8225 | met, OTA and bias extracted |
+| Settling of a 1 V differential step to within 1 mV, gain 8 | at most 150 | 120.76 | ns | ss | 87.661 | 120.76 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, tt | at least 60 | 86.042 | deg | tt gain=1 | 86.042 | 86.042 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, ss | at least 60 | 89.935 | deg | ss gain=1 | 89.935 | 89.935 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, ss_cold | at least 60 | 89.397 | deg | ss_cold gain=1 | 89.397 | 89.397 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, ff | at least 60 | 83.368 | deg | ff gain=1 | 83.368 | 83.368 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, ff_hot | at least 60 | 87.103 | deg | ff_hot gain=1 | 87.103 | 87.103 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, tt | at least 60 | 87.207 | deg | tt gain=2 | 87.207 | 87.207 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, ss | at least 60 | 90.3 | deg | ss gain=2 | 90.3 | 90.3 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, ss_cold | at least 60 | 89.997 | deg | ss_cold gain=2 | 89.997 | 89.997 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, ff | at least 60 | 84.882 | deg | ff gain=2 | 84.882 | 84.882 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, ff_hot | at least 60 | 88.254 | deg | ff_hot gain=2 | 88.254 | 88.254 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, tt | at least 60 | 88.257 | deg | tt gain=4 | 88.257 | 88.257 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, ss | at least 60 | 90.416 | deg | ss gain=4 | 90.416 | 90.416 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, ss_cold | at least 60 | 90.268 | deg | ss_cold gain=4 | 90.268 | 90.268 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, ff | at least 60 | 86.478 | deg | ff gain=4 | 86.478 | 86.478 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, ff_hot | at least 60 | 89.139 | deg | ff_hot gain=4 | 89.139 | 89.139 | met, OTA and bias extracted |
+| Differential phase margin, gain 8, tt | at least 60 | 89.101 | deg | tt gain=8 | 89.101 | 89.101 | met, OTA and bias extracted |
+| Differential phase margin, gain 8, ss | at least 60 | 90.451 | deg | ss gain=8 | 90.451 | 90.451 | met, OTA and bias extracted |
+| Differential phase margin, gain 8, ss_cold | at least 60 | 90.393 | deg | ss_cold gain=8 | 90.393 | 90.393 | met, OTA and bias extracted |
+| Differential phase margin, gain 8, ff | at least 60 | 87.929 | deg | ff gain=8 | 87.929 | 87.929 | met, OTA and bias extracted |
+| Differential phase margin, gain 8, ff_hot | at least 60 | 89.729 | deg | ff_hot gain=8 | 89.729 | 89.729 | met, OTA and bias extracted |
+| Lowest common-mode loop phase margin (CMFB in both phases, any local CM loop) | at least 50 | 62.227 | deg | ss_cold gain=1 | 62.227 | 73.357 | met, OTA and bias extracted |
+| THD at gain 4, 1.2 Vpp differential output, 64-sample transistor record | at most -60 | -78.891 | dBc | ff_hot | -83.669 | -78.891 | met, OTA and bias extracted |
+| Magnitude of the gain error (slope) at gain 8 under mismatch | at most 1 | 0.5271 | % | ff_hot sample 10 | 0.18261 | 0.5271 | met, OTA and bias extracted |
+| Input-referred noise at gain 8 and 85 C, estimated from .noise plus kT/C | at most 100 | 88.008 | uV | ss_cold temp=85 | 78.077 | 88.008 | met, OTA and bias extracted |
 | Bias settled within 1% after the supply ramp ends, start-up leg off | at most 10 | 0.080073 | us | ss ramp_us=1 | 0.040704 | 0.080073 | met, OTA and bias extracted |
-| Model against transistors, settled output at gain 8 | at most 1 | 0.03472 | mV | ss_cold | 0.01083 | 0.03472 | met, model, parameters from the OTA and bias extracted circuit |
-| THD at gain 8 from a 4096-sample model record | at most -70 | -77.395 | dBc | ff_hot | -85.38 | -77.395 | met (stretch), model, parameters from the OTA and bias extracted circuit |
-| SNDR at gain 8 from a 4096-sample model record | at least 62 | 56.683 | dB | ss | 56.683 | 57.871 | missed (stretch), model, parameters from the OTA and bias extracted circuit |
+| Model against transistors, settled output at gain 8 | at most 1 | 0.05636 | mV | ff | 0.02155 | 0.05636 | met, model, parameters from the OTA and bias extracted circuit |
+| THD at gain 8 from a 4096-sample model record | at most -70 | -76.676 | dBc | ff_hot | -82.738 | -76.676 | met (stretch), model, parameters from the OTA and bias extracted circuit |
+| SNDR at gain 8 from a 4096-sample model record | at least 62 | 56.497 | dB | ss | 56.497 | 57.752 | missed (stretch), model, parameters from the OTA and bias extracted circuit |
 | Failures in the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met, RTL and gate netlist in Icarus |
 | Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met, RTL and gate netlist in Icarus |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 1.1974 | ns | tt | 1.1974 | 1.1974 | met, routed by the OpenROAD flow |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 1.8457 | ns | tt | 1.8457 | 1.8457 | met, routed by the OpenROAD flow |
 | Routing, antenna and unrouted-net violations | at most 0 | 0 |  | tt | 0 | 0 | met, routed by the OpenROAD flow |
-| OTA layout area | no limit | 21168 | um2 | the bounding box of ota | 21168 | 21168 | measured (stretch), layout |
+| OTA layout area | no limit | 21918 | um2 | the bounding box of ota | 21918 | 21918 | measured (stretch), layout |
 | Bias layout area | no limit | 4678.6 | um2 | the bounding box of bias | 4678.6 | 4678.6 | measured (stretch), layout |
 | Fall of the output CM per volt of vcmfb, so the passive SC CMFB closes a negative loop | at least 1 | 8.5693 | V/V | ss | 8.5693 | 10.014 | met, OTA and bias extracted |
-| Worst mid-rail switch on-resistance times its capacitance, per unit | at most 2 | 0.66609 | ns | ss_cold | 0.15711 | 0.66609 | met, OTA and bias extracted |
+| Worst mid-rail switch on-resistance times its capacitance, per unit | at most 2 | 0.66663 | ns | ss_cold | 0.15738 | 0.66663 | met, OTA and bias extracted |
 | Spread of the input switch's on-resistance times Cs over the signal range | at most 0.2 | 0.12967 | ns | ss_cold | 0.010146 | 0.12967 | met, OTA and bias extracted |
-| Distance of the output CM from vcm at the end of p2 | at most 20 | 16.497 | mV | ff gain=1 | 0.2664 | 16.497 | met, OTA and bias extracted |
+| Distance of the output CM from vcm at the end of p2 | at most 20 | 16.385 | mV | ff gain=1 | 0.4763 | 16.385 | met, OTA and bias extracted |
 | Control outputs of the gate netlist that differ from the phase table | at most 0 | 0 |  | tt | 0 | 0 | met, OTA and bias extracted |
-| Held operating point of the loop bench against a transient of the same circuit (summing-node CM, vcmfb, output CM) | at most 10 | 0.41523 | mV | ss_cold gain=1 | 0.10352 | 0.41523 | met, OTA and bias extracted |
-| Held operating point of the noise bench against a transient of the same circuit (summing-node CM, vcmfb, output CM) | at most 10 | 0.30283 | mV | ff_hot temp=85 | 0.03264 | 0.30283 | met, OTA and bias extracted |
-| Output CM against vcm from the fourth p2 after reset, gain 8, vcmfb starting at 0 V (start 0) or vdd (start 1) | at most 20 | 15.944 | mV | ss start=0 | 2.1194 | 15.944 | met, OTA and bias extracted |
-| Gain error of the real-number model at gain 8, drawn from the transistors | at most 1 | 0.46533 | % | ff_hot | 0.26625 | 0.46533 | met, model, parameters from the OTA and bias extracted circuit |
-| Gain error of the real-number model at gain 8, drawn from the transistors, typical corner | at most 1 | 0.34154 | % | tt | 0.34154 | 0.34154 | met, model, parameters from the OTA and bias extracted circuit |
+| Held operating point of the loop bench against a transient of the same circuit (summing-node CM, vcmfb, output CM) | at most 10 | 0.75908 | mV | ss_cold gain=2 | 0.14908 | 0.75908 | met, OTA and bias extracted |
+| Held operating point of the noise bench against a transient of the same circuit (summing-node CM, vcmfb, output CM) | at most 10 | 0.21295 | mV | ss_cold temp=85 | 0.004684 | 0.21295 | met, OTA and bias extracted |
+| Output CM against vcm from the fourth p2 after reset, gain 8, vcmfb starting at 0 V (start 0) or vdd (start 1) | at most 20 | 17.383 | mV | ss start=0 | 3.1756 | 17.383 | met, OTA and bias extracted |
+| Output CM against vcm in the first two p2 after both inputs step 150 mV below (cm_step -150) or above (cm_step 150) vcm, gain 8 | at most 20 | 18.005 | mV | ss cm_step=-150 | 4.9014 | 18.005 | met, OTA and bias extracted |
+| Gain error (slope of the two samples) at an input CM 150 mV below or above vcm, gain 8 | at most 1 | 0.45752 | % | ff_hot cm_step=-150 | 0.24063 | 0.45752 | met, OTA and bias extracted |
+| Samples from the second period after two periods with the inputs at opposite rails, against a steady run, gain 8 | at most 1 | 0.029 | mV | ff | 0.0048 | 0.029 | met, OTA and bias extracted |
+| Gain error of the real-number model at gain 8, drawn from the transistors | at most 1 | 0.43578 | % | ff_hot | 0.22533 | 0.43578 | met, model, parameters from the OTA and bias extracted circuit |
+| Gain error of the real-number model at gain 8, drawn from the transistors, typical corner | at most 1 | 0.30463 | % | tt | 0.30463 | 0.30463 | met, model, parameters from the OTA and bias extracted circuit |
 <!-- end results -->
 
-Spread of the differential margin across the five corners: 6.85 deg at gain 1, 5.67 at gain 2,
-4.28 at gain 4 and 2.72 at gain 8 (each at most 8; the design aims at 3 deg at gain 1, which stays
+Spread of the differential margin across the five corners: 6.57 deg at gain 1, 5.42 at gain 2,
+3.94 at gain 4 and 2.52 at gain 8 (each at most 8; the design aims at 3 deg at gain 1, which stays
 open). Every planted fault was caught in that run: a feedback capacitor one unit off (by func_tt,
 and by the model's gain error at the typical corner), the start-up device's drain on n13 (by
-startup), M16's gate on vbn in schematic and layout (by pm_dm_g1_tt, 9.0 deg) and gain 4 decoded as
+startup), M16's gate on vbn in schematic and layout (by pm_dm_g1_tt, 8.9 deg) and gain 4 decoded as
 gain 2 (by the logic bench, 39,741 failures).
 
 ### Drawn OTA and bias
 
 <!-- results ota -->
-From the CI run of 2026-12-26 on commit 9f1f742 (make test on a clean clone with an empty HOME, signoff 1.6c, 2,715 s).
+From the CI run of 2026-12-26 on commit 5d05291 (make test on a clean clone with an empty HOME, signoff 1.6c, 2,943 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential phase margin of the OTA alone at gain 1, its capacitor network and loads around it | at least 60 | 83.429 | deg | ff | 83.429 | 87.504 | met, extracted |
-| OTA layout area | no limit | 21168 | um2 | the bounding box of ota | 21168 | 21168 | measured (stretch), layout |
+| Differential phase margin of the OTA alone at gain 1, its capacitor network and loads around it | at least 60 | 84.398 | deg | ff | 84.398 | 88.409 | met, extracted |
+| OTA layout area | no limit | 21918 | um2 | the bounding box of ota | 21918 | 21918 | measured (stretch), layout |
 | N+ areas outside NWell with any point beyond 20 um of a substrate tie | at most 0 | 0 |  | tt | 0 | 0 | met, extracted |
-| Farthest point of N+ outside NWell from a substrate tie | no limit | 9.925 | um | tt | 9.925 | 9.925 | measured (stretch), extracted |
+| Farthest point of N+ outside NWell from a substrate tie | no limit | 9.125 | um | tt | 9.125 | 9.125 | measured (stretch), extracted |
+| Largest difference in wiring capacitance between mirrored nets of the extracted OTA, couplings to the other half included | at most 1 | 0.089 | fF | tt | 0.089 | 0.089 | met, extracted |
 <!-- end results -->
 
 <!-- results bias -->
-From the CI run of 2026-12-26 on commit 9f1f742 (make test on a clean clone with an empty HOME, signoff 1.6c, 2,715 s).
+From the CI run of 2026-12-26 on commit 5d05291 (make test on a clean clone with an empty HOME, signoff 1.6c, 2,943 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -139,7 +143,7 @@ Both cells have zero DRC errors in the kit's deck and match in LVS. The bias's p
 ### Device operating points on the schematic
 
 <!-- results schematic -->
-From the CI run of 2026-12-26 on commit 9f1f742 (make test on a clean clone with an empty HOME, signoff 1.6c, 2,715 s).
+From the CI run of 2026-12-26 on commit 5d05291 (make test on a clean clone with an empty HOME, signoff 1.6c, 2,943 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -157,23 +161,16 @@ From the CI run of 2026-12-26 on commit 9f1f742 (make test on a clean clone with
 
 ### Notes on the results
 
-Since the CI run of the tables, the OTA is drawn as its own mirror image, the noise estimate counts
-the OTA's flicker noise, and the configuration holds three new rows of the project's own on the
-output CM after an input CM step (cm_offset, cm_offset_gain) and on the samples after an overload
-(overload), with the symmetry row on the drawn OTA. The CI run of 2026-12-26 on commit 116f70b, with
-these changes and with stage 1's M1c and M2c 0.6 um long, ended in an error: the loop bench found
-no operating point at ss_cold at any gain. M1c and M2c are back at 0.5 um, which the loop bench
-runs at all five corners and four gains (`signoff sim` on commit 167dba0, lowest
-CM margin 64.0 deg at ss_cold, gain 1). In the run on 116f70b every other row was met except
-cm_offset, which is pending: noise 88.1 uV at ss_cold, the output CM 16.2 mV from vcm at most in
-steady state and 15.9 mV from the fourth p2 after reset, the samples after an overload 0.022 mV
-from a steady run, the OTA's mirrored nets 0.089 fF apart, and the output CM 39.9 mV from vcm in the
-first p2 after an input CM step at ff. The planted fault nulling_gate could not be applied in that
-run, because its patch predated the mirrored layout script; the patch now follows the script, and
-with it applied the gain-1 margin at tt reads 10.8 deg. No whole CI run of commit 167dba0 or later
-is recorded here. On the tree of commit 58d685b, `signoff sim` ran func, cmstart, settle and noise
-at every corner, gain and start, and every row was met (gain error 0.45% at most, output CM 16.4 mV
-from vcm in steady state and 15.8 mV after reset, settling 121.9 ns, noise 88.2 uV).
+In the CI run of the tables the two arrays' bottom plates are joined in p2 through their join TGs
+and the join nets ja to jd, so an input CM offset stays on the plates instead of moving the
+summing nodes (see the design failures, under the output CM after a step of the input CM, and the
+design review, J1 to J6). Every row of the whole PGA was met, cm_offset among them: after both
+inputs step 150 mV from vcm at gain 8 the output CM is within 18.0 mV of vcm in the first two p2
+(ss, step -150), where it missed by up to 39.9 mV before. The join TGs' own charge lowers the
+settled output CM by about 1.4 mV at ss, so the output CM from the fourth p2 after reset reads
+17.4 mV there (15.9 mV before). The review also found that with a small output at ss the settled
+output CM is 20.2 to 21.1 mV from vcm at gains 1 and 2, where func reads it at 0.5 V of output
+only; that figure is listed in `signoff/pending` (vocm_small_output).
 
 In `signoff/pga.toml` the OTA and the bias are extracted from their layouts (capacitance only) and the
 sampler, the CMFB and the logic run from their schematics, so signoff's own table calls such a row
@@ -195,24 +192,24 @@ SIGNOFF OPEN on the schematic's device rows, with one open item: the zero's plac
 the gain-1 crossover against the project's 1.1 to 1.3. With the zero near 1.2 times the crossover the
 gain-1 margin spread 8.6 deg over the corners, against 8 deg. gm7 times R16, the product that the
 nulling scheme holds by W/L ratios, spreads 4.88% of its mean over the five corners, within the
-project's 5% goal. From the fourth p2 after reset the output CM is within 15.9 mV of vcm (ss), and in
-steady state within 16.5 mV at every corner and gain (ff, gain 1). The CMFB's refresh capacitors are
+project's 5% goal. From the fourth p2 after reset the output CM is within 17.4 mV of vcm (ss), and in
+steady state within 16.4 mV at every corner and gain (ff, gain 1). The CMFB's refresh capacitors are
 three times its sense capacitors, so that each p2 removes most of the CM error that reset leaves (see
-the design failures, under the output CM after reset). The lowest CM loop margin is 65.8 deg
-(ss_cold, gain 1).
+the design failures, under the output CM after reset). The lowest CM loop margin is 62.2 deg
+(ss_cold, gain 1), 1.8 deg lower than before the plates were joined (design review, J5).
 
-Noise reads 86.5 uV at ss_cold in the tables' run against its 100 uV limit, within the 90 uV that the
-design aims at so that extraction of the rest of the PGA can still add summing-node capacitance.
-The estimate now counts the OTA's channel noise, flicker included, from 500 Hz, because the stage
-has no correlated double sampling and the sample keeps that noise down to the lowest bin of a
-4096-sample record. Current noise into the summing nodes counts from 200 kHz, because it only
-builds up from reset to the end of p2. `tools/noise_split.tcl` sorts every source of ngspice's
-noise summary into the two classes and stops on a source that it does not know. With that split
-the noise reads 88.1 uV at ss_cold in the run on 116f70b (see the design failures). At the crossing corners every block works, and stage 1's
-tail keeps 77.8 mV of saturation margin or more; four figures miss their rows there, the output CM at
-ss, 1.08 V, 85 C with low passives among them (see the crossings record in `doc/`). Seven of the
-fifty mismatch runs of `gainerr` found their operating point only through ngspice's transient
-fallback, which signoff notes. Every figure not met is listed in `signoff/pending`.
+Noise reads 88.0 uV at ss_cold in the tables' run against its 100 uV limit, within the 90 uV that
+the design aims at so that extraction of the rest of the PGA can still add summing-node capacitance.
+The estimate counts the OTA's channel noise, flicker included, from 500 Hz, because the stage has no
+correlated double sampling and the sample keeps that noise down to the lowest bin of a 4096-sample
+record. Current noise into the summing nodes counts from 200 kHz, because it only builds up from
+reset to the end of p2. `tools/noise_split.tcl` sorts every source of ngspice's noise summary into
+the two classes and stops on a source that it does not know (see the design failures). At the
+crossing corners (a run on commit 089890a, before the plates were joined) every block works, and
+stage 1's tail keeps 77.8 mV of saturation margin or more; four figures miss their rows there, the
+output CM at ss, 1.08 V, 85 C with low passives among them (see the crossings record in `doc/`).
+Eight of the fifty mismatch runs of `gainerr` found their operating point only through ngspice's
+transient fallback, which signoff notes. Every figure not met is listed in `signoff/pending`.
 
 The specification asks for two of the kit's rules to be measured by a script of the project's own
 as well. LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) is measured

@@ -58,16 +58,17 @@ the switches inject does not depend on the signal. In p2 each group's bottom pla
 are joined through their join TGs and ja to jd, and the charge moves onto the feedback capacitor, so
 the output settles to G times the sampled input. The output is not inverted. Because the joined
 plates keep the input CM that p1 left on them, the summing nodes stay near vcmi when the input CM
-moves, and the output CM is within 20 mV of vcm from the first p2 after a 150 mV step of the input
-CM. A disabled group's plates are held at vcm through its join TGs and the park TGs on its join net.
+moves, and the output CM is within 18.0 mV of vcm from the first p2 after a 150 mV step of the input
+CM (ss, in the CI run of the tables). A disabled group's plates are held at vcm through its join TGs and the park TGs on its join net.
 
 A new gain code is registered on the falling edge of p2 and takes effect from the next p1, so it
 never lands inside a sample. While rst_n is low the code is cleared to gain 1, the input switches are
 open, the outputs are held at vcm and the CMFB's reference is joined to its bias, so the output
 common mode starts settled when reset is released. The run starts at the first falling edge of p2
 after rst_n rises, so the first sample is taken in the p1 that follows and its output is valid at
-the end of the next p2. The output common mode is within 15.9 mV of vcm from the fourth p2 after the
-release at every corner, and within 16.5 mV of vcm once settled at every corner and gain.
+the end of the next p2. The output common mode is within 17.4 mV of vcm from the fourth p2 after the
+release at every corner, and within 16.4 mV of vcm once settled at every corner and gain, with 0.5 V
+of output (CI run of the tables).
 
 The OTA's offset is not cancelled. It appears at the output divided by the feedback factor (about
 10 mV per mV at gain 8), so a converter that needs it removed must calibrate it.
@@ -86,78 +87,82 @@ one instance, as the README's Results section says), the model with parameters d
 the logic in Icarus or routed by the OpenROAD flow, or the schematic for device operating points.
 
 <!-- results pga -->
-From the CI run of 2026-12-26 on commit 9f1f742 (make test on a clean clone with an empty HOME, signoff 1.6c, 2,715 s).
+From the CI run of 2026-12-26 on commit 5d05291 (make test on a clean clone with an empty HOME, signoff 1.6c, 2,943 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain error (slope of a positive and a negative input) of the whole PGA at 2 MS/s, each gain, typical corner | at most 1 | 0.35729 | % | tt gain=8 | 0.15393 | 0.35729 | met, OTA and bias extracted |
-| Gain error (slope of a positive and a negative input) of the whole PGA at 2 MS/s, each gain | at most 1 | 0.48205 | % | ff_hot gain=8 | 0.12794 | 0.48205 | met, OTA and bias extracted |
-| Supply power of the whole PGA at 2 MS/s | at most 2.4 | 1.8194 | mW | tt gain=8 | 1.8194 | 1.8194 | met, OTA and bias extracted |
-| Settling of a 1 V differential step to within 1 mV, gain 8 | at most 150 | 121.37 | ns | ss | 87.043 | 121.37 | met, OTA and bias extracted |
-| Differential phase margin, gain 1, tt | at least 60 | 85.107 | deg | tt gain=1 | 85.107 | 85.107 | met, OTA and bias extracted |
-| Differential phase margin, gain 1, ss | at least 60 | 89.185 | deg | ss gain=1 | 89.185 | 89.185 | met, OTA and bias extracted |
-| Differential phase margin, gain 1, ss_cold | at least 60 | 88.819 | deg | ss_cold gain=1 | 88.819 | 88.819 | met, OTA and bias extracted |
-| Differential phase margin, gain 1, ff | at least 60 | 82.335 | deg | ff gain=1 | 82.335 | 82.335 | met, OTA and bias extracted |
-| Differential phase margin, gain 1, ff_hot | at least 60 | 86.182 | deg | ff_hot gain=1 | 86.182 | 86.182 | met, OTA and bias extracted |
-| Differential phase margin, gain 2, tt | at least 60 | 86.504 | deg | tt gain=2 | 86.504 | 86.504 | met, OTA and bias extracted |
-| Differential phase margin, gain 2, ss | at least 60 | 89.771 | deg | ss gain=2 | 89.771 | 89.771 | met, OTA and bias extracted |
-| Differential phase margin, gain 2, ss_cold | at least 60 | 89.729 | deg | ss_cold gain=2 | 89.729 | 89.729 | met, OTA and bias extracted |
-| Differential phase margin, gain 2, ff | at least 60 | 84.097 | deg | ff gain=2 | 84.097 | 84.097 | met, OTA and bias extracted |
-| Differential phase margin, gain 2, ff_hot | at least 60 | 87.556 | deg | ff_hot gain=2 | 87.556 | 87.556 | met, OTA and bias extracted |
-| Differential phase margin, gain 4, tt | at least 60 | 87.812 | deg | tt gain=4 | 87.812 | 87.812 | met, OTA and bias extracted |
-| Differential phase margin, gain 4, ss | at least 60 | 90.098 | deg | ss gain=4 | 90.098 | 90.098 | met, OTA and bias extracted |
-| Differential phase margin, gain 4, ss_cold | at least 60 | 90.262 | deg | ss_cold gain=4 | 90.262 | 90.262 | met, OTA and bias extracted |
-| Differential phase margin, gain 4, ff | at least 60 | 85.979 | deg | ff gain=4 | 85.979 | 85.979 | met, OTA and bias extracted |
-| Differential phase margin, gain 4, ff_hot | at least 60 | 88.691 | deg | ff_hot gain=4 | 88.691 | 88.691 | met, OTA and bias extracted |
-| Differential phase margin, gain 8, tt | at least 60 | 88.829 | deg | tt gain=8 | 88.829 | 88.829 | met, OTA and bias extracted |
-| Differential phase margin, gain 8, ss | at least 60 | 90.255 | deg | ss gain=8 | 90.255 | 90.255 | met, OTA and bias extracted |
-| Differential phase margin, gain 8, ss_cold | at least 60 | 90.322 | deg | ss_cold gain=8 | 90.322 | 90.322 | met, OTA and bias extracted |
-| Differential phase margin, gain 8, ff | at least 60 | 87.598 | deg | ff gain=8 | 87.598 | 87.598 | met, OTA and bias extracted |
-| Differential phase margin, gain 8, ff_hot | at least 60 | 89.469 | deg | ff_hot gain=8 | 89.469 | 89.469 | met, OTA and bias extracted |
-| Lowest common-mode loop phase margin (CMFB in both phases, any local CM loop) | at least 50 | 65.759 | deg | ss_cold gain=1 | 65.759 | 76.226 | met, OTA and bias extracted |
-| THD at gain 4, 1.2 Vpp differential output, 64-sample transistor record | at most -60 | -79.602 | dBc | ff_hot | -85.427 | -79.602 | met, OTA and bias extracted |
-| Magnitude of the gain error (slope) at gain 8 under mismatch | at most 1 | 0.57731 | % | ff_hot sample 10 | 0.2386 | 0.57731 | met, OTA and bias extracted |
-| Input-referred noise at gain 8 and 85 C, estimated from .noise plus kT/C | at most 100 | 86.463 | uV | ss_cold temp=85 | 76.648 | 86.463 | met, OTA and bias extracted |
+| Gain error (slope of a positive and a negative input) of the whole PGA at 2 MS/s, each gain, typical corner | at most 1 | 0.31762 | % | tt gain=8 | 0.1207 | 0.31762 | met, OTA and bias extracted |
+| Gain error (slope of a positive and a negative input) of the whole PGA at 2 MS/s, each gain | at most 1 | 0.44901 | % | ff_hot gain=8 | 0.0944 | 0.44901 | met, OTA and bias extracted |
+| Supply power of the whole PGA at 2 MS/s | at most 2.4 | 1.8225 | mW | tt gain=8 | 1.8225 | 1.8225 | met, OTA and bias extracted |
+| Settling of a 1 V differential step to within 1 mV, gain 8 | at most 150 | 120.76 | ns | ss | 87.661 | 120.76 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, tt | at least 60 | 86.042 | deg | tt gain=1 | 86.042 | 86.042 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, ss | at least 60 | 89.935 | deg | ss gain=1 | 89.935 | 89.935 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, ss_cold | at least 60 | 89.397 | deg | ss_cold gain=1 | 89.397 | 89.397 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, ff | at least 60 | 83.368 | deg | ff gain=1 | 83.368 | 83.368 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, ff_hot | at least 60 | 87.103 | deg | ff_hot gain=1 | 87.103 | 87.103 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, tt | at least 60 | 87.207 | deg | tt gain=2 | 87.207 | 87.207 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, ss | at least 60 | 90.3 | deg | ss gain=2 | 90.3 | 90.3 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, ss_cold | at least 60 | 89.997 | deg | ss_cold gain=2 | 89.997 | 89.997 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, ff | at least 60 | 84.882 | deg | ff gain=2 | 84.882 | 84.882 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, ff_hot | at least 60 | 88.254 | deg | ff_hot gain=2 | 88.254 | 88.254 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, tt | at least 60 | 88.257 | deg | tt gain=4 | 88.257 | 88.257 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, ss | at least 60 | 90.416 | deg | ss gain=4 | 90.416 | 90.416 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, ss_cold | at least 60 | 90.268 | deg | ss_cold gain=4 | 90.268 | 90.268 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, ff | at least 60 | 86.478 | deg | ff gain=4 | 86.478 | 86.478 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, ff_hot | at least 60 | 89.139 | deg | ff_hot gain=4 | 89.139 | 89.139 | met, OTA and bias extracted |
+| Differential phase margin, gain 8, tt | at least 60 | 89.101 | deg | tt gain=8 | 89.101 | 89.101 | met, OTA and bias extracted |
+| Differential phase margin, gain 8, ss | at least 60 | 90.451 | deg | ss gain=8 | 90.451 | 90.451 | met, OTA and bias extracted |
+| Differential phase margin, gain 8, ss_cold | at least 60 | 90.393 | deg | ss_cold gain=8 | 90.393 | 90.393 | met, OTA and bias extracted |
+| Differential phase margin, gain 8, ff | at least 60 | 87.929 | deg | ff gain=8 | 87.929 | 87.929 | met, OTA and bias extracted |
+| Differential phase margin, gain 8, ff_hot | at least 60 | 89.729 | deg | ff_hot gain=8 | 89.729 | 89.729 | met, OTA and bias extracted |
+| Lowest common-mode loop phase margin (CMFB in both phases, any local CM loop) | at least 50 | 62.227 | deg | ss_cold gain=1 | 62.227 | 73.357 | met, OTA and bias extracted |
+| THD at gain 4, 1.2 Vpp differential output, 64-sample transistor record | at most -60 | -78.891 | dBc | ff_hot | -83.669 | -78.891 | met, OTA and bias extracted |
+| Magnitude of the gain error (slope) at gain 8 under mismatch | at most 1 | 0.5271 | % | ff_hot sample 10 | 0.18261 | 0.5271 | met, OTA and bias extracted |
+| Input-referred noise at gain 8 and 85 C, estimated from .noise plus kT/C | at most 100 | 88.008 | uV | ss_cold temp=85 | 78.077 | 88.008 | met, OTA and bias extracted |
 | Bias settled within 1% after the supply ramp ends, start-up leg off | at most 10 | 0.080073 | us | ss ramp_us=1 | 0.040704 | 0.080073 | met, OTA and bias extracted |
-| Model against transistors, settled output at gain 8 | at most 1 | 0.03472 | mV | ss_cold | 0.01083 | 0.03472 | met, model, parameters from the OTA and bias extracted circuit |
-| THD at gain 8 from a 4096-sample model record | at most -70 | -77.395 | dBc | ff_hot | -85.38 | -77.395 | met (stretch), model, parameters from the OTA and bias extracted circuit |
-| SNDR at gain 8 from a 4096-sample model record | at least 62 | 56.683 | dB | ss | 56.683 | 57.871 | missed (stretch), model, parameters from the OTA and bias extracted circuit |
+| Model against transistors, settled output at gain 8 | at most 1 | 0.05636 | mV | ff | 0.02155 | 0.05636 | met, model, parameters from the OTA and bias extracted circuit |
+| THD at gain 8 from a 4096-sample model record | at most -70 | -76.676 | dBc | ff_hot | -82.738 | -76.676 | met (stretch), model, parameters from the OTA and bias extracted circuit |
+| SNDR at gain 8 from a 4096-sample model record | at least 62 | 56.497 | dB | ss | 56.497 | 57.752 | missed (stretch), model, parameters from the OTA and bias extracted circuit |
 | Failures in the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met, RTL and gate netlist in Icarus |
 | Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met, RTL and gate netlist in Icarus |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 1.1974 | ns | tt | 1.1974 | 1.1974 | met, routed by the OpenROAD flow |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 1.8457 | ns | tt | 1.8457 | 1.8457 | met, routed by the OpenROAD flow |
 | Routing, antenna and unrouted-net violations | at most 0 | 0 |  | tt | 0 | 0 | met, routed by the OpenROAD flow |
-| OTA layout area | no limit | 21168 | um2 | the bounding box of ota | 21168 | 21168 | measured (stretch), layout |
+| OTA layout area | no limit | 21918 | um2 | the bounding box of ota | 21918 | 21918 | measured (stretch), layout |
 | Bias layout area | no limit | 4678.6 | um2 | the bounding box of bias | 4678.6 | 4678.6 | measured (stretch), layout |
 | Fall of the output CM per volt of vcmfb, so the passive SC CMFB closes a negative loop | at least 1 | 8.5693 | V/V | ss | 8.5693 | 10.014 | met, OTA and bias extracted |
-| Worst mid-rail switch on-resistance times its capacitance, per unit | at most 2 | 0.66609 | ns | ss_cold | 0.15711 | 0.66609 | met, OTA and bias extracted |
+| Worst mid-rail switch on-resistance times its capacitance, per unit | at most 2 | 0.66663 | ns | ss_cold | 0.15738 | 0.66663 | met, OTA and bias extracted |
 | Spread of the input switch's on-resistance times Cs over the signal range | at most 0.2 | 0.12967 | ns | ss_cold | 0.010146 | 0.12967 | met, OTA and bias extracted |
-| Distance of the output CM from vcm at the end of p2 | at most 20 | 16.497 | mV | ff gain=1 | 0.2664 | 16.497 | met, OTA and bias extracted |
+| Distance of the output CM from vcm at the end of p2 | at most 20 | 16.385 | mV | ff gain=1 | 0.4763 | 16.385 | met, OTA and bias extracted |
 | Control outputs of the gate netlist that differ from the phase table | at most 0 | 0 |  | tt | 0 | 0 | met, OTA and bias extracted |
-| Held operating point of the loop bench against a transient of the same circuit (summing-node CM, vcmfb, output CM) | at most 10 | 0.41523 | mV | ss_cold gain=1 | 0.10352 | 0.41523 | met, OTA and bias extracted |
-| Held operating point of the noise bench against a transient of the same circuit (summing-node CM, vcmfb, output CM) | at most 10 | 0.30283 | mV | ff_hot temp=85 | 0.03264 | 0.30283 | met, OTA and bias extracted |
-| Output CM against vcm from the fourth p2 after reset, gain 8, vcmfb starting at 0 V (start 0) or vdd (start 1) | at most 20 | 15.944 | mV | ss start=0 | 2.1194 | 15.944 | met, OTA and bias extracted |
-| Gain error of the real-number model at gain 8, drawn from the transistors | at most 1 | 0.46533 | % | ff_hot | 0.26625 | 0.46533 | met, model, parameters from the OTA and bias extracted circuit |
-| Gain error of the real-number model at gain 8, drawn from the transistors, typical corner | at most 1 | 0.34154 | % | tt | 0.34154 | 0.34154 | met, model, parameters from the OTA and bias extracted circuit |
+| Held operating point of the loop bench against a transient of the same circuit (summing-node CM, vcmfb, output CM) | at most 10 | 0.75908 | mV | ss_cold gain=2 | 0.14908 | 0.75908 | met, OTA and bias extracted |
+| Held operating point of the noise bench against a transient of the same circuit (summing-node CM, vcmfb, output CM) | at most 10 | 0.21295 | mV | ss_cold temp=85 | 0.004684 | 0.21295 | met, OTA and bias extracted |
+| Output CM against vcm from the fourth p2 after reset, gain 8, vcmfb starting at 0 V (start 0) or vdd (start 1) | at most 20 | 17.383 | mV | ss start=0 | 3.1756 | 17.383 | met, OTA and bias extracted |
+| Output CM against vcm in the first two p2 after both inputs step 150 mV below (cm_step -150) or above (cm_step 150) vcm, gain 8 | at most 20 | 18.005 | mV | ss cm_step=-150 | 4.9014 | 18.005 | met, OTA and bias extracted |
+| Gain error (slope of the two samples) at an input CM 150 mV below or above vcm, gain 8 | at most 1 | 0.45752 | % | ff_hot cm_step=-150 | 0.24063 | 0.45752 | met, OTA and bias extracted |
+| Samples from the second period after two periods with the inputs at opposite rails, against a steady run, gain 8 | at most 1 | 0.029 | mV | ff | 0.0048 | 0.029 | met, OTA and bias extracted |
+| Gain error of the real-number model at gain 8, drawn from the transistors | at most 1 | 0.43578 | % | ff_hot | 0.22533 | 0.43578 | met, model, parameters from the OTA and bias extracted circuit |
+| Gain error of the real-number model at gain 8, drawn from the transistors, typical corner | at most 1 | 0.30463 | % | tt | 0.30463 | 0.30463 | met, model, parameters from the OTA and bias extracted circuit |
 <!-- end results -->
 
 ### Drawn OTA
 
 <!-- results ota -->
-From the CI run of 2026-12-26 on commit 9f1f742 (make test on a clean clone with an empty HOME, signoff 1.6c, 2,715 s).
+From the CI run of 2026-12-26 on commit 5d05291 (make test on a clean clone with an empty HOME, signoff 1.6c, 2,943 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential phase margin of the OTA alone at gain 1, its capacitor network and loads around it | at least 60 | 83.429 | deg | ff | 83.429 | 87.504 | met, extracted |
-| OTA layout area | no limit | 21168 | um2 | the bounding box of ota | 21168 | 21168 | measured (stretch), layout |
+| Differential phase margin of the OTA alone at gain 1, its capacitor network and loads around it | at least 60 | 84.398 | deg | ff | 84.398 | 88.409 | met, extracted |
+| OTA layout area | no limit | 21918 | um2 | the bounding box of ota | 21918 | 21918 | measured (stretch), layout |
 | N+ areas outside NWell with any point beyond 20 um of a substrate tie | at most 0 | 0 |  | tt | 0 | 0 | met, extracted |
-| Farthest point of N+ outside NWell from a substrate tie | no limit | 9.925 | um | tt | 9.925 | 9.925 | measured (stretch), extracted |
+| Farthest point of N+ outside NWell from a substrate tie | no limit | 9.125 | um | tt | 9.125 | 9.125 | measured (stretch), extracted |
+| Largest difference in wiring capacitance between mirrored nets of the extracted OTA, couplings to the other half included | at most 1 | 0.089 | fF | tt | 0.089 | 0.089 | met, extracted |
 <!-- end results -->
 
 ### Drawn bias
 
 <!-- results bias -->
-From the CI run of 2026-12-26 on commit 9f1f742 (make test on a clean clone with an empty HOME, signoff 1.6c, 2,715 s).
+From the CI run of 2026-12-26 on commit 5d05291 (make test on a clean clone with an empty HOME, signoff 1.6c, 2,943 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -170,7 +175,7 @@ From the CI run of 2026-12-26 on commit 9f1f742 (make test on a clean clone with
 ### Device operating points
 
 <!-- results schematic -->
-From the CI run of 2026-12-26 on commit 9f1f742 (make test on a clean clone with an empty HOME, signoff 1.6c, 2,715 s).
+From the CI run of 2026-12-26 on commit 5d05291 (make test on a clean clone with an empty HOME, signoff 1.6c, 2,943 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -235,9 +240,7 @@ Every port is labelled on metal in each cell's top level. Both cells have zero D
 deck, match their schematics in LVS, and keep every NMOS within 20 um of a substrate tie (9.1 um at
 most in the OTA and 13.6 um in the bias). The OTA's mirrored nets differ by at most 0.089 fF in
 wiring capacitance, couplings to the other half included (its symmetry row, at most 1 fF). These
-figures are from the CI run of 2026-12-26 on commit 116f70b, which drew the OTA as it is now except
-for M1c and M2c's length (see the README's notes on the results); the OTA's area is the same in
-`signoff run signoff/ota.toml` with M1c and M2c at 0.5 um.
+figures are from the CI run of the tables. The sampler arrays and the CMFB are not drawn yet.
 
 ![OTA layout](ota_layout.png) ![Bias layout](bias_layout.png)
 
@@ -268,19 +271,20 @@ at every corner.
 The figures below come from the CI run named in the tables above unless an item names its own run.
 
 - At supply and corner combinations outside the five corners (the crossings record, a run of
-  2026-12-26 on commit 089890a), the worst found are ss devices at 1.08 V, 85 C with low passives,
+  2026-12-26 on commit 089890a, before the bottom plates were joined), the worst found are ss devices at 1.08 V, 85 C with low passives,
   where the output CM sits 22.0 mV below vcm and the bias's M11 keeps 13.7 mV of saturation margin, and ff devices at
   1.08 V, 85 C with low passives, where stage 1's input cascodes keep 49.2 mV against 50 mV. The
   gain error is 0.56% or less at every crossing.
 - The nulling zero sits at 2.7 to 3.7 times the gain-1 crossover, not at the 1.1 to 1.3 that the
-  design aims at, and the gain-1 margin spreads 6.85 deg over the corners against an aim of 3 deg.
-  Every margin holds above 82 deg.
+  design aims at, and the gain-1 margin spreads 6.57 deg over the corners against an aim of 3 deg.
+  Every margin holds above 83 deg.
 - After an overdrive of one p2 at gain 8, stage 1's CM trim takes about 1 us to return (design
   review, F1). After two periods with the inputs at opposite rails, every sample from the second
-  period on is within 0.022 mV of a steady run at every corner (CI run on 116f70b).
-- Noise at gain 8 reads up to 88.1 uV (ss_cold, 85 C) against the 100 uV limit with the OTA's flicker
-  noise counted (CI run on 116f70b). About 70 uV of it is the sampled kT/C term and 22.8 uV is
+  period on is within 0.029 mV of a steady run at every corner.
+- Noise at gain 8 reads up to 88.0 uV (ss_cold, 85 C) against the 100 uV limit with the OTA's flicker
+  noise counted. About 70 uV of it is the sampled kT/C term and 22.8 uV is
   flicker noise, nine tenths of it from the input pair, so only larger sampling capacitors would
   lower it much.
-- With both inputs 150 mV from vcm the output CM misses vcm by up to 39.9 mV in the first p2 at ff
-  (CI run on 116f70b), against the project's 20 mV, and takes a few periods to return.
+- With a small output at ss (62.5 mV of input at gains 1 and 2) the settled output CM sits 20.2 to
+  21.1 mV from vcm, against the 20 mV that holds at 0.5 V of output (design review, J4, a deck of the
+  review's own). The vbc replica's settled error sets it, as it sets the output CM at the crossings.
