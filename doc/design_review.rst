@@ -447,8 +447,10 @@ ran benches in both.
        20.4 to 21.1 mV from vcm at gain 1 and 20.2 mV at gain 2, against 19.7 to 20.4 and 19.1 to
        19.3 mV before the change. ``func`` reads vocm_err at 0.5 V of output only.
      - minor
-     - Not fixed, for the same reason as J3. Listed in ``signoff/pending`` (vocm_small_output).
-     - ``signoff/pending``
+     - The output CM rises with the swing, by up to 13 mV at gain 1, so ``func`` now also reads it
+       with 62.5 mV of output at gains 1 and 2 (row vocm_err_small), and the vbc replica M32 is
+       centred between the two (design failures, output CM over corners and swing).
+     - ``func`` (vocm_err, vocm_err_small)
    * - J5
      - pm_cm at ss_cold, gain 1: the local CM loop 62.28 deg against 64.05 deg before, the CMFB
        loop in p2 79.94 against 83.18 deg, because the plates' CM now floats and the summing-node

@@ -531,6 +531,20 @@ Output CM at gains 1 and 2 at ff
    3.2 mV at every corner and gain. ``func`` at the five corners and four gains on the extracted
    cells then read 17.7 mV at most (ff, gain 1; commit a1eaec1).
 
+Output CM over corners and swing (J4)
+   The review of the joined plates found the settled output CM 20.4 to 21.1 mV below vcm at ss
+   with a small output at gain 1, where ``func`` read it at 0.5 V of output only. On commit
+   5d05291 ``func`` with 62.5 mV of output (``signoff sim signoff/pga.toml func --at gain=1
+   --at vdo=0.0625``) read 20.4 mV below vcm at ss and 2.9 mV above it at ff, where 0.5 V of output
+   read 16.4 mV above vcm at ff: the output CM rises with the swing, by up to 13 mV at gain 1. Over
+   the five corners and both swings the error spans 36.8 mV, so centring alone can hold it within
+   20 mV with about 1.6 mV to spare. The vbc replica M32 is now 29.85u (0.5% under an eighth of
+   M7), which raises the output CM by about 1.6 mV, and ``func`` at the five corners then read
+   17.97 mV at most at 0.5 V (ff, gain 1) and 18.87 mV at most with 62.5 mV of output (ss, gain 2;
+   row vocm_err_small), ``cmstart`` 15.6 mV at ss and ff and ``cm_offset`` 16.4 mV at ss and ff
+   (``signoff sim`` in a scratch copy of 36513bd). At the crossings the span is 53 mV (crossing_vocm
+   in ``signoff/pending``).
+
 Loop bench without an operating point at ss_cold
    In the CI run on commit 6c2a987, ``loop`` at ss_cold, gains 1, 2 and 4, with the drawn cells found
    no operating point for its transient: gmin and source stepping both failed, with ngspice naming

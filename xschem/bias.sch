@@ -42,9 +42,9 @@ T {M6a over eight
 T {M6b over eight
 [41.6 uA]} 1940 -380 0 0 0.2 0.2 {}
 T {M7 over eight in M12's
-finger, gate on vbo, 1.2%
+finger, gate on vbo, 0.5%
 narrow to centre the output CM
-[59.8 uA]} 1740 200 0 0 0.2 0.2 {}
+over corners and swing} 1740 200 0 0 0.2 0.2 {}
 T {one ID13
 [15.5 uA]} 2140 -380 0 0 0.2 0.2 {}
 T {long, and the low density
@@ -289,7 +289,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1400 150 0 0 {name=M30 l=1u w=5u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -250 0 0 {name=M31 l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -250 0 0 {name=M33a l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -250 0 0 {name=M33b l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 150 0 0 {name=M32 l=1u w=29.64u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 150 0 0 {name=M32 l=1u w=29.85u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -250 0 0 {name=M34 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 150 0 0 {name=M35 l=2u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 150 0 0 {name=M36a l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
