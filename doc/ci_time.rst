@@ -5,6 +5,14 @@ Every transient bench simulates the whole PGA on transistors, with the OTA and t
 and the logic on the kit's cells, one ngspice thread a run. signoff runs the simulations side by
 side on all the machine's cores.
 
+The CI run of 2026-12-26 on commit f0a3f00, which adds ten func runs at a small output
+(vocm_err_small), took 3,656 s on eight cores with the machine to itself. The PGA's spec check took
+2,936 s of wall time for 22,636 s of simulation and its planted faults 504 s. By bench: func 4,826 s
+for 30 runs, thd 4,494, gainerr 3,881, loop 3,698, overload 1,329, model 1,079, cm_offset 841,
+cmstart 746, noise 493, settle 492, ctrl_gates 436, sampler_ron 170, startup 89. The ten small-output
+runs took about 2,350 s, and thd, loop and settle also ran 25 to 73% longer than in the run on
+5d05291 on the same circuit, which no run here explains.
+
 The CI run of 2026-12-26 on commit 5d05291, with the bottom plates joined, took 2,943 s on eight
 cores. Simulations of a verification run shared the cores for about its first minute, and none
 after. The PGA's spec check took 2,384 s of wall time for 18,249 s of simulation and its planted

@@ -45,42 +45,42 @@ one of that run.
 ### Whole PGA
 
 <!-- results pga -->
-From the CI run of 2026-12-26 on commit 5d05291 (make test on a clean clone with an empty HOME, signoff 1.6c, 2,943 s).
+From the CI run of 2026-12-26 on commit f0a3f00 (make test on a clean clone with an empty HOME, signoff 1.6c, 3,656 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain error (slope of a positive and a negative input) of the whole PGA at 2 MS/s, each gain, typical corner | at most 1 | 0.31762 | % | tt gain=8 | 0.1207 | 0.31762 | met, OTA and bias extracted |
-| Gain error (slope of a positive and a negative input) of the whole PGA at 2 MS/s, each gain | at most 1 | 0.44901 | % | ff_hot gain=8 | 0.0944 | 0.44901 | met, OTA and bias extracted |
-| Supply power of the whole PGA at 2 MS/s | at most 2.4 | 1.8225 | mW | tt gain=8 | 1.8225 | 1.8225 | met, OTA and bias extracted |
-| Settling of a 1 V differential step to within 1 mV, gain 8 | at most 150 | 120.76 | ns | ss | 87.661 | 120.76 | met, OTA and bias extracted |
-| Differential phase margin, gain 1, tt | at least 60 | 86.042 | deg | tt gain=1 | 86.042 | 86.042 | met, OTA and bias extracted |
-| Differential phase margin, gain 1, ss | at least 60 | 89.935 | deg | ss gain=1 | 89.935 | 89.935 | met, OTA and bias extracted |
-| Differential phase margin, gain 1, ss_cold | at least 60 | 89.397 | deg | ss_cold gain=1 | 89.397 | 89.397 | met, OTA and bias extracted |
-| Differential phase margin, gain 1, ff | at least 60 | 83.368 | deg | ff gain=1 | 83.368 | 83.368 | met, OTA and bias extracted |
-| Differential phase margin, gain 1, ff_hot | at least 60 | 87.103 | deg | ff_hot gain=1 | 87.103 | 87.103 | met, OTA and bias extracted |
-| Differential phase margin, gain 2, tt | at least 60 | 87.207 | deg | tt gain=2 | 87.207 | 87.207 | met, OTA and bias extracted |
-| Differential phase margin, gain 2, ss | at least 60 | 90.3 | deg | ss gain=2 | 90.3 | 90.3 | met, OTA and bias extracted |
-| Differential phase margin, gain 2, ss_cold | at least 60 | 89.997 | deg | ss_cold gain=2 | 89.997 | 89.997 | met, OTA and bias extracted |
-| Differential phase margin, gain 2, ff | at least 60 | 84.882 | deg | ff gain=2 | 84.882 | 84.882 | met, OTA and bias extracted |
-| Differential phase margin, gain 2, ff_hot | at least 60 | 88.254 | deg | ff_hot gain=2 | 88.254 | 88.254 | met, OTA and bias extracted |
-| Differential phase margin, gain 4, tt | at least 60 | 88.257 | deg | tt gain=4 | 88.257 | 88.257 | met, OTA and bias extracted |
-| Differential phase margin, gain 4, ss | at least 60 | 90.416 | deg | ss gain=4 | 90.416 | 90.416 | met, OTA and bias extracted |
-| Differential phase margin, gain 4, ss_cold | at least 60 | 90.268 | deg | ss_cold gain=4 | 90.268 | 90.268 | met, OTA and bias extracted |
-| Differential phase margin, gain 4, ff | at least 60 | 86.478 | deg | ff gain=4 | 86.478 | 86.478 | met, OTA and bias extracted |
-| Differential phase margin, gain 4, ff_hot | at least 60 | 89.139 | deg | ff_hot gain=4 | 89.139 | 89.139 | met, OTA and bias extracted |
-| Differential phase margin, gain 8, tt | at least 60 | 89.101 | deg | tt gain=8 | 89.101 | 89.101 | met, OTA and bias extracted |
-| Differential phase margin, gain 8, ss | at least 60 | 90.451 | deg | ss gain=8 | 90.451 | 90.451 | met, OTA and bias extracted |
-| Differential phase margin, gain 8, ss_cold | at least 60 | 90.393 | deg | ss_cold gain=8 | 90.393 | 90.393 | met, OTA and bias extracted |
-| Differential phase margin, gain 8, ff | at least 60 | 87.929 | deg | ff gain=8 | 87.929 | 87.929 | met, OTA and bias extracted |
-| Differential phase margin, gain 8, ff_hot | at least 60 | 89.729 | deg | ff_hot gain=8 | 89.729 | 89.729 | met, OTA and bias extracted |
-| Lowest common-mode loop phase margin (CMFB in both phases, any local CM loop) | at least 50 | 62.227 | deg | ss_cold gain=1 | 62.227 | 73.357 | met, OTA and bias extracted |
-| THD at gain 4, 1.2 Vpp differential output, 64-sample transistor record | at most -60 | -78.891 | dBc | ff_hot | -83.669 | -78.891 | met, OTA and bias extracted |
-| Magnitude of the gain error (slope) at gain 8 under mismatch | at most 1 | 0.5271 | % | ff_hot sample 10 | 0.18261 | 0.5271 | met, OTA and bias extracted |
-| Input-referred noise at gain 8 and 85 C, estimated from .noise plus kT/C | at most 100 | 88.008 | uV | ss_cold temp=85 | 78.077 | 88.008 | met, OTA and bias extracted |
-| Bias settled within 1% after the supply ramp ends, start-up leg off | at most 10 | 0.080073 | us | ss ramp_us=1 | 0.040704 | 0.080073 | met, OTA and bias extracted |
-| Model against transistors, settled output at gain 8 | at most 1 | 0.05636 | mV | ff | 0.02155 | 0.05636 | met, model, parameters from the OTA and bias extracted circuit |
-| THD at gain 8 from a 4096-sample model record | at most -70 | -76.676 | dBc | ff_hot | -82.738 | -76.676 | met (stretch), model, parameters from the OTA and bias extracted circuit |
-| SNDR at gain 8 from a 4096-sample model record | at least 62 | 56.497 | dB | ss | 56.497 | 57.752 | missed (stretch), model, parameters from the OTA and bias extracted circuit |
+| Gain error (slope of a positive and a negative input) of the whole PGA at 2 MS/s, each gain, typical corner | at most 1 | 0.31752 | % | tt gain=8 | 0.12063 | 0.31752 | met, OTA and bias extracted |
+| Gain error (slope of a positive and a negative input) of the whole PGA at 2 MS/s, each gain | at most 1 | 0.44911 | % | ff_hot gain=8 | 0.09435 | 0.44911 | met, OTA and bias extracted |
+| Supply power of the whole PGA at 2 MS/s | at most 2.4 | 1.8239 | mW | tt gain=8 | 1.8239 | 1.8239 | met, OTA and bias extracted |
+| Settling of a 1 V differential step to within 1 mV, gain 8 | at most 150 | 120.67 | ns | ss | 87.613 | 120.67 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, tt | at least 60 | 86.046 | deg | tt gain=1 | 86.046 | 86.046 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, ss | at least 60 | 89.95 | deg | ss gain=1 | 89.95 | 89.95 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, ss_cold | at least 60 | 89.395 | deg | ss_cold gain=1 | 89.395 | 89.395 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, ff | at least 60 | 83.371 | deg | ff gain=1 | 83.371 | 83.371 | met, OTA and bias extracted |
+| Differential phase margin, gain 1, ff_hot | at least 60 | 87.105 | deg | ff_hot gain=1 | 87.105 | 87.105 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, tt | at least 60 | 87.212 | deg | tt gain=2 | 87.212 | 87.212 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, ss | at least 60 | 90.313 | deg | ss gain=2 | 90.313 | 90.313 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, ss_cold | at least 60 | 90.004 | deg | ss_cold gain=2 | 90.004 | 90.004 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, ff | at least 60 | 84.886 | deg | ff gain=2 | 84.886 | 84.886 | met, OTA and bias extracted |
+| Differential phase margin, gain 2, ff_hot | at least 60 | 88.258 | deg | ff_hot gain=2 | 88.258 | 88.258 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, tt | at least 60 | 88.262 | deg | tt gain=4 | 88.262 | 88.262 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, ss | at least 60 | 90.423 | deg | ss gain=4 | 90.423 | 90.423 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, ss_cold | at least 60 | 90.282 | deg | ss_cold gain=4 | 90.282 | 90.282 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, ff | at least 60 | 86.483 | deg | ff gain=4 | 86.483 | 86.483 | met, OTA and bias extracted |
+| Differential phase margin, gain 4, ff_hot | at least 60 | 89.143 | deg | ff_hot gain=4 | 89.143 | 89.143 | met, OTA and bias extracted |
+| Differential phase margin, gain 8, tt | at least 60 | 89.104 | deg | tt gain=8 | 89.104 | 89.104 | met, OTA and bias extracted |
+| Differential phase margin, gain 8, ss | at least 60 | 90.454 | deg | ss gain=8 | 90.454 | 90.454 | met, OTA and bias extracted |
+| Differential phase margin, gain 8, ss_cold | at least 60 | 90.411 | deg | ss_cold gain=8 | 90.411 | 90.411 | met, OTA and bias extracted |
+| Differential phase margin, gain 8, ff | at least 60 | 87.933 | deg | ff gain=8 | 87.933 | 87.933 | met, OTA and bias extracted |
+| Differential phase margin, gain 8, ff_hot | at least 60 | 89.732 | deg | ff_hot gain=8 | 89.732 | 89.732 | met, OTA and bias extracted |
+| Lowest common-mode loop phase margin (CMFB in both phases, any local CM loop) | at least 50 | 62.142 | deg | ss_cold gain=1 | 62.142 | 73.352 | met, OTA and bias extracted |
+| THD at gain 4, 1.2 Vpp differential output, 64-sample transistor record | at most -60 | -78.725 | dBc | ff_hot | -83.538 | -78.725 | met, OTA and bias extracted |
+| Magnitude of the gain error (slope) at gain 8 under mismatch | at most 1 | 0.52718 | % | ff_hot sample 10 | 0.18247 | 0.52718 | met, OTA and bias extracted |
+| Input-referred noise at gain 8 and 85 C, estimated from .noise plus kT/C | at most 100 | 88.023 | uV | ss_cold temp=85 | 78.082 | 88.023 | met, OTA and bias extracted |
+| Bias settled within 1% after the supply ramp ends, start-up leg off | at most 10 | 0.080056 | us | ss ramp_us=1 | 0.040654 | 0.080056 | met, OTA and bias extracted |
+| Model against transistors, settled output at gain 8 | at most 1 | 0.05655 | mV | ff | 0.02334 | 0.05655 | met, model, parameters from the OTA and bias extracted circuit |
+| THD at gain 8 from a 4096-sample model record | at most -70 | -76.501 | dBc | ff_hot | -82.685 | -76.501 | met (stretch), model, parameters from the OTA and bias extracted circuit |
+| SNDR at gain 8 from a 4096-sample model record | at least 62 | 56.495 | dB | ss | 56.495 | 57.752 | missed (stretch), model, parameters from the OTA and bias extracted circuit |
 | Failures in the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met, RTL and gate netlist in Icarus |
 | Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met, RTL and gate netlist in Icarus |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 1.1974 | ns | tt | 1.1974 | 1.1974 | met, routed by the OpenROAD flow |
@@ -88,36 +88,37 @@ From the CI run of 2026-12-26 on commit 5d05291 (make test on a clean clone with
 | Routing, antenna and unrouted-net violations | at most 0 | 0 |  | tt | 0 | 0 | met, routed by the OpenROAD flow |
 | OTA layout area | no limit | 21918 | um2 | the bounding box of ota | 21918 | 21918 | measured (stretch), layout |
 | Bias layout area | no limit | 4678.6 | um2 | the bounding box of bias | 4678.6 | 4678.6 | measured (stretch), layout |
-| Fall of the output CM per volt of vcmfb, so the passive SC CMFB closes a negative loop | at least 1 | 8.5693 | V/V | ss | 8.5693 | 10.014 | met, OTA and bias extracted |
+| Fall of the output CM per volt of vcmfb, so the passive SC CMFB closes a negative loop | at least 1 | 8.5695 | V/V | ss | 8.5695 | 10.014 | met, OTA and bias extracted |
 | Worst mid-rail switch on-resistance times its capacitance, per unit | at most 2 | 0.66663 | ns | ss_cold | 0.15738 | 0.66663 | met, OTA and bias extracted |
 | Spread of the input switch's on-resistance times Cs over the signal range | at most 0.2 | 0.12967 | ns | ss_cold | 0.010146 | 0.12967 | met, OTA and bias extracted |
-| Distance of the output CM from vcm at the end of p2 | at most 20 | 16.385 | mV | ff gain=1 | 0.4763 | 16.385 | met, OTA and bias extracted |
+| Distance of the output CM from vcm at the end of p2 | at most 20 | 17.974 | mV | ff gain=1 | 0.64865 | 17.974 | met, OTA and bias extracted |
+| Distance of the output CM from vcm at the end of p2 with 62.5 mV of differential output, gains 1 and 2 | at most 20 | 18.875 | mV | ss gain=2 vdo=0.0625 | 4.3589 | 18.875 | met, OTA and bias extracted |
 | Control outputs of the gate netlist that differ from the phase table | at most 0 | 0 |  | tt | 0 | 0 | met, OTA and bias extracted |
-| Held operating point of the loop bench against a transient of the same circuit (summing-node CM, vcmfb, output CM) | at most 10 | 0.75908 | mV | ss_cold gain=2 | 0.14908 | 0.75908 | met, OTA and bias extracted |
-| Held operating point of the noise bench against a transient of the same circuit (summing-node CM, vcmfb, output CM) | at most 10 | 0.21295 | mV | ss_cold temp=85 | 0.004684 | 0.21295 | met, OTA and bias extracted |
-| Output CM against vcm from the fourth p2 after reset, gain 8, vcmfb starting at 0 V (start 0) or vdd (start 1) | at most 20 | 17.383 | mV | ss start=0 | 3.1756 | 17.383 | met, OTA and bias extracted |
-| Output CM against vcm in the first two p2 after both inputs step 150 mV below (cm_step -150) or above (cm_step 150) vcm, gain 8 | at most 20 | 18.005 | mV | ss cm_step=-150 | 4.9014 | 18.005 | met, OTA and bias extracted |
-| Gain error (slope of the two samples) at an input CM 150 mV below or above vcm, gain 8 | at most 1 | 0.45752 | % | ff_hot cm_step=-150 | 0.24063 | 0.45752 | met, OTA and bias extracted |
-| Samples from the second period after two periods with the inputs at opposite rails, against a steady run, gain 8 | at most 1 | 0.029 | mV | ff | 0.0048 | 0.029 | met, OTA and bias extracted |
-| Gain error of the real-number model at gain 8, drawn from the transistors | at most 1 | 0.43578 | % | ff_hot | 0.22533 | 0.43578 | met, model, parameters from the OTA and bias extracted circuit |
-| Gain error of the real-number model at gain 8, drawn from the transistors, typical corner | at most 1 | 0.30463 | % | tt | 0.30463 | 0.30463 | met, model, parameters from the OTA and bias extracted circuit |
+| Held operating point of the loop bench against a transient of the same circuit (summing-node CM, vcmfb, output CM) | at most 10 | 0.74729 | mV | ss_cold gain=2 | 0.1389 | 0.74729 | met, OTA and bias extracted |
+| Held operating point of the noise bench against a transient of the same circuit (summing-node CM, vcmfb, output CM) | at most 10 | 0.21216 | mV | ss_cold temp=85 | 0.0029009 | 0.21216 | met, OTA and bias extracted |
+| Output CM against vcm from the fourth p2 after reset, gain 8, vcmfb starting at 0 V (start 0) or vdd (start 1) | at most 20 | 15.635 | mV | ss start=0 | 1.4253 | 15.635 | met, OTA and bias extracted |
+| Output CM against vcm in the first two p2 after both inputs step 150 mV below (cm_step -150) or above (cm_step 150) vcm, gain 8 | at most 20 | 16.41 | mV | ss cm_step=-150 | 3.3074 | 16.41 | met, OTA and bias extracted |
+| Gain error (slope of the two samples) at an input CM 150 mV below or above vcm, gain 8 | at most 1 | 0.45759 | % | ff_hot cm_step=-150 | 0.24059 | 0.45759 | met, OTA and bias extracted |
+| Samples from the second period after two periods with the inputs at opposite rails, against a steady run, gain 8 | at most 1 | 0.0294 | mV | ff | 0.0051 | 0.0294 | met, OTA and bias extracted |
+| Gain error of the real-number model at gain 8, drawn from the transistors | at most 1 | 0.43595 | % | ff_hot | 0.22516 | 0.43595 | met, model, parameters from the OTA and bias extracted circuit |
+| Gain error of the real-number model at gain 8, drawn from the transistors, typical corner | at most 1 | 0.30454 | % | tt | 0.30454 | 0.30454 | met, model, parameters from the OTA and bias extracted circuit |
 <!-- end results -->
 
-Spread of the differential margin across the five corners: 6.57 deg at gain 1, 5.42 at gain 2,
+Spread of the differential margin across the five corners: 6.58 deg at gain 1, 5.43 at gain 2,
 3.94 at gain 4 and 2.52 at gain 8 (each at most 8; the design aims at 3 deg at gain 1, which stays
 open). Every planted fault was caught in that run: a feedback capacitor one unit off (by func_tt,
 and by the model's gain error at the typical corner), the start-up device's drain on n13 (by
-startup), M16's gate on vbn in schematic and layout (by pm_dm_g1_tt, 8.9 deg) and gain 4 decoded as
+startup), M16's gate on vbn in schematic and layout (by pm_dm_g1_tt, 8.7 deg) and gain 4 decoded as
 gain 2 (by the logic bench, 39,741 failures).
 
 ### Drawn OTA and bias
 
 <!-- results ota -->
-From the CI run of 2026-12-26 on commit 5d05291 (make test on a clean clone with an empty HOME, signoff 1.6c, 2,943 s).
+From the CI run of 2026-12-26 on commit f0a3f00 (make test on a clean clone with an empty HOME, signoff 1.6c, 3,656 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential phase margin of the OTA alone at gain 1, its capacitor network and loads around it | at least 60 | 84.398 | deg | ff | 84.398 | 88.409 | met, extracted |
+| Differential phase margin of the OTA alone at gain 1, its capacitor network and loads around it | at least 60 | 84.405 | deg | ff | 84.405 | 88.418 | met, extracted |
 | OTA layout area | no limit | 21918 | um2 | the bounding box of ota | 21918 | 21918 | measured (stretch), layout |
 | N+ areas outside NWell with any point beyond 20 um of a substrate tie | at most 0 | 0 |  | tt | 0 | 0 | met, extracted |
 | Farthest point of N+ outside NWell from a substrate tie | no limit | 9.125 | um | tt | 9.125 | 9.125 | measured (stretch), extracted |
@@ -125,11 +126,11 @@ From the CI run of 2026-12-26 on commit 5d05291 (make test on a clean clone with
 <!-- end results -->
 
 <!-- results bias -->
-From the CI run of 2026-12-26 on commit 5d05291 (make test on a clean clone with an empty HOME, signoff 1.6c, 2,943 s).
+From the CI run of 2026-12-26 on commit f0a3f00 (make test on a clean clone with an empty HOME, signoff 1.6c, 3,656 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Bias settled within 1% after the supply ramp ends, start-up leg off | at most 10 | 0.080132 | us | ss ramp_us=1 | 0.040714 | 0.080132 | met, extracted |
+| Bias settled within 1% after the supply ramp ends, start-up leg off | at most 10 | 0.080102 | us | ss ramp_us=1 | 0.040604 | 0.080102 | met, extracted |
 | Bias layout area | no limit | 4678.6 | um2 | the bounding box of bias | 4678.6 | 4678.6 | measured (stretch), layout |
 | N+ areas outside NWell with any point beyond 20 um of a substrate tie | at most 0 | 0 |  | tt | 0 | 0 | met, extracted |
 | Farthest point of N+ outside NWell from a substrate tie | no limit | 13.63 | um | tt | 13.63 | 13.63 | measured (stretch), extracted |
@@ -143,7 +144,7 @@ Both cells have zero DRC errors in the kit's deck and match in LVS. The bias's p
 ### Device operating points on the schematic
 
 <!-- results schematic -->
-From the CI run of 2026-12-26 on commit 5d05291 (make test on a clean clone with an empty HOME, signoff 1.6c, 2,943 s).
+From the CI run of 2026-12-26 on commit f0a3f00 (make test on a clean clone with an empty HOME, signoff 1.6c, 3,656 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -151,12 +152,12 @@ From the CI run of 2026-12-26 on commit 5d05291 (make test on a clean clone with
 | Stage 1's output CM less vbo, the bias's copy of VGS7 | at least -3, at most 5 | 3.1016 | mV | ss | -0.63869 | 3.1016 | met, schematic |
 | VDS - VDSsat of M11, the vbp unit that feeds the nulling bias stack | at least 50 | 68.032 | mV | ss | 68.032 | 427.6 | met, schematic |
 | Overdrive of the triode nulling devices M16 | at least 100 | 156.6 | mV | ss_cold | 156.6 | 275.61 | met, schematic |
-| Nulling zero over the unity-gain frequency of the gain-1 loop | at least 1.1, at most 1.3 | 3.7167 |  | ff | 2.7315 | 3.7167 | missed, schematic |
-| gm7 times R16 (above 1 puts the zero in the left half-plane), tt | at least 1 | 5.664 |  | tt | 5.664 | 5.664 | met, schematic |
-| gm7 times R16 (above 1 puts the zero in the left half-plane), ss | at least 1 | 5.5513 |  | ss | 5.5513 | 5.5513 | met, schematic |
-| gm7 times R16 (above 1 puts the zero in the left half-plane), ss_cold | at least 1 | 5.8156 |  | ss_cold | 5.8156 | 5.8156 | met, schematic |
-| gm7 times R16 (above 1 puts the zero in the left half-plane), ff | at least 1 | 5.8139 |  | ff | 5.8139 | 5.8139 | met, schematic |
-| gm7 times R16 (above 1 puts the zero in the left half-plane), ff_hot | at least 1 | 5.5386 |  | ff_hot | 5.5386 | 5.5386 | met, schematic |
+| Nulling zero over the unity-gain frequency of the gain-1 loop | at least 1.1, at most 1.3 | 3.7161 |  | ff | 2.731 | 3.7161 | missed, schematic |
+| gm7 times R16 (above 1 puts the zero in the left half-plane), tt | at least 1 | 5.6666 |  | tt | 5.6666 | 5.6666 | met, schematic |
+| gm7 times R16 (above 1 puts the zero in the left half-plane), ss | at least 1 | 5.5538 |  | ss | 5.5538 | 5.5538 | met, schematic |
+| gm7 times R16 (above 1 puts the zero in the left half-plane), ss_cold | at least 1 | 5.8188 |  | ss_cold | 5.8188 | 5.8188 | met, schematic |
+| gm7 times R16 (above 1 puts the zero in the left half-plane), ff | at least 1 | 5.8166 |  | ff | 5.8166 | 5.8166 | met, schematic |
+| gm7 times R16 (above 1 puts the zero in the left half-plane), ff_hot | at least 1 | 5.541 |  | ff_hot | 5.541 | 5.541 | met, schematic |
 <!-- end results -->
 
 ### Notes on the results
@@ -165,12 +166,11 @@ In the CI run of the tables the two arrays' bottom plates are joined in p2 throu
 and the join nets ja to jd, so an input CM offset stays on the plates instead of moving the
 summing nodes (see the design failures, under the output CM after a step of the input CM, and the
 design review, J1 to J6). Every row of the whole PGA was met, cm_offset among them: after both
-inputs step 150 mV from vcm at gain 8 the output CM is within 18.0 mV of vcm in the first two p2
-(ss, step -150), where it missed by up to 39.9 mV before. The join TGs' own charge lowers the
-settled output CM by about 1.4 mV at ss, so the output CM from the fourth p2 after reset reads
-17.4 mV there (15.9 mV before). The review also found that with a small output at ss the settled
-output CM is 20.2 to 21.1 mV from vcm at gains 1 and 2, where func reads it at 0.5 V of output
-only; that figure is listed in `signoff/pending` (vocm_small_output).
+inputs step 150 mV from vcm at gain 8 the output CM is within 16.4 mV of vcm in the first two p2
+(ss, step -150), where it missed by up to 39.9 mV before. The output CM rises with the output's
+swing, by up to 13 mV at gain 1, so func also reads it with 62.5 mV of output at gains 1 and 2
+(vocm_err_small, 18.9 mV at most), and the vbc replica M32 is centred between the two swings (see
+the design failures, under the output CM over corners and swing).
 
 In `signoff/pga.toml` the OTA and the bias are extracted from their layouts (capacitance only) and the
 sampler, the CMFB and the logic run from their schematics, so signoff's own table calls such a row
@@ -192,11 +192,11 @@ SIGNOFF OPEN on the schematic's device rows, with one open item: the zero's plac
 the gain-1 crossover against the project's 1.1 to 1.3. With the zero near 1.2 times the crossover the
 gain-1 margin spread 8.6 deg over the corners, against 8 deg. gm7 times R16, the product that the
 nulling scheme holds by W/L ratios, spreads 4.88% of its mean over the five corners, within the
-project's 5% goal. From the fourth p2 after reset the output CM is within 17.4 mV of vcm (ss), and in
-steady state within 16.4 mV at every corner and gain (ff, gain 1). The CMFB's refresh capacitors are
+project's 5% goal. From the fourth p2 after reset the output CM is within 15.6 mV of vcm (ss), and in
+steady state within 18.0 mV at every corner and gain (ff, gain 1). The CMFB's refresh capacitors are
 three times its sense capacitors, so that each p2 removes most of the CM error that reset leaves (see
-the design failures, under the output CM after reset). The lowest CM loop margin is 62.2 deg
-(ss_cold, gain 1), 1.8 deg lower than before the plates were joined (design review, J5).
+the design failures, under the output CM after reset). The lowest CM loop margin is 62.1 deg
+(ss_cold, gain 1), about 2 deg lower than before the plates were joined (design review, J5).
 
 Noise reads 88.0 uV at ss_cold in the tables' run against its 100 uV limit, within the 90 uV that
 the design aims at so that extraction of the rest of the PGA can still add summing-node capacitance.
@@ -208,7 +208,7 @@ the two classes and stops on a source that it does not know (see the design fail
 crossing corners (a run on commit 089890a, before the plates were joined) every block works, and
 stage 1's tail keeps 77.8 mV of saturation margin or more; four figures miss their rows there, the
 output CM at ss, 1.08 V, 85 C with low passives among them (see the crossings record in `doc/`).
-Eight of the fifty mismatch runs of `gainerr` found their operating point only through ngspice's
+Nine of the fifty mismatch runs of `gainerr` found their operating point only through ngspice's
 transient fallback, which signoff notes. Every figure not met is listed in `signoff/pending`.
 
 The specification asks for two of the kit's rules to be measured by a script of the project's own
