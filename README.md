@@ -192,11 +192,13 @@ SIGNOFF OPEN on the schematic's device rows, with one open item: the zero's plac
 the gain-1 crossover against the project's 1.1 to 1.3. With the zero near 1.2 times the crossover the
 gain-1 margin spread 8.6 deg over the corners, against 8 deg. gm7 times R16, the product that the
 nulling scheme holds by W/L ratios, spreads 4.88% of its mean over the five corners, within the
-project's 5% goal. From the fourth p2 after reset the output CM is within 15.6 mV of vcm (ss), and in
-steady state within 18.0 mV at every corner and gain (ff, gain 1). The CMFB's refresh capacitors are
-three times its sense capacitors, so that each p2 removes most of the CM error that reset leaves (see
-the design failures, under the output CM after reset). The lowest CM loop margin is 62.1 deg
-(ss_cold, gain 1), about 2 deg lower than before the plates were joined (design review, J5).
+project's 5% goal. With the input alternating in sign each period, the output CM is within 15.6 mV
+of vcm from the fourth p2 after reset (ss, gain 8); with a held input it settles more slowly and is
+not within 15.6 mV by the fourth p2. Once settled it is within 18.9 mV of vcm (ss, gain 2, 62.5 mV of
+output). The CMFB's refresh capacitors are three times its sense capacitors, so that each p2
+removes most of the CM error that reset leaves (see the design failures, under the output CM after
+reset). The lowest CM loop margin is 62.1 deg (ss_cold, gain 1), about 2 deg lower than before the
+plates were joined (design review, J5).
 
 Noise reads 88.0 uV at ss_cold in the tables' run against its 100 uV limit, within the 90 uV that
 the design aims at so that extraction of the rest of the PGA can still add summing-node capacitance.

@@ -66,9 +66,12 @@ never lands inside a sample. While rst_n is low the code is cleared to gain 1, t
 open, the outputs are held at vcm and the CMFB's reference is joined to its bias, so the output
 common mode starts settled when reset is released. The run starts at the first falling edge of p2
 after rst_n rises, so the first sample is taken in the p1 that follows and its output is valid at
-the end of the next p2. The output common mode is within 15.6 mV of vcm from the fourth p2 after the
-release at every corner, and within 18.0 mV of vcm once settled at every corner and gain, at 0.5 V
-and at 62.5 mV of output (CI run of the tables).
+the end of the next p2. When the input alternates in sign each period, the output common mode is
+within 15.6 mV of vcm from the fourth p2 after the release at every corner (ss, gain 8, CI run of the
+tables). With a held input the common mode settles more slowly and is not within 15.6 mV by the
+fourth p2. Once settled it is within 18.9 mV of vcm at every corner (ss, gain 2, 62.5 mV of output,
+CI run of the tables); that run reads it at 0.5 V of output at every gain and at 62.5 mV at gains 1
+and 2, with the input alternating in sign each period.
 
 The OTA's offset is not cancelled. It appears at the output divided by the feedback factor (about
 10 mV per mV at gain 8), so a converter that needs it removed must calibrate it.
@@ -225,10 +228,10 @@ folder, and compares the model with the transistors. You pass that file's values
 parameters (`iverilog -P` or a `defparam`). A parameter that is missing stops the model with
 `$fatal`, so a model is never run with a made-up figure.
 
-At gain 8 the model's settled output is within 0.04 mV of the transistors' at every corner, and its
-gain error follows the circuit's. Its 4096-sample record gives the THD and SNDR rows in the table
-above. The model does not cover the output common mode, start-up, supply current or behaviour
-outside the phase timing of the operating conditions.
+At gain 8 the model's settled output is within 0.057 mV of the transistors' at every corner (ff, CI
+run of the tables), and its gain error follows the circuit's. Its 4096-sample record gives the THD
+and SNDR rows in the table above. The model does not cover the output common mode, start-up, supply
+current or behaviour outside the phase timing of the operating conditions.
 
 ## Layout
 
